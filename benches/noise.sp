@@ -1,0 +1,107 @@
+input-referred noise of both integrators with the input resistors and both DACs
+
+* one source is split into the differential input, so noise referred to it is noise at the modulator
+* input; the FIR DAC resistors sit at the references as in the active phase, and the compensation DAC
+* pairs are shorted as while the clock is high, which keeps the DC point balanced
+
+.include ../spice/loop.spice
+.include ../spice/trim.spice
+.include ../spice/integrator.spice
+
+* supply, references and bias
+vsupply vdd 0 {vdd}
+vrefp_src vrefp_s 0 1.0
+vrefn_src vrefn_s 0 0.2
+rrefp vrefp_s vrefp 10
+rrefn vrefn_s vrefn 10
+ibias_src vdd ibias 10u
+xbias vdd 0 ibias vrefp vrefn ib1 ib2 vcm bias
+
+* reset released and clock low, through 50 ohm
+vrst rst_s 0 0
+rrst rst_s rst 50
+vrstb rstb_s 0 {vdd}
+rrstb rstb_s rstb 50
+vclock clk_s 0 0
+rclock clk_s clk 50
+
+* trim levels
+vt10 t10 0 {vdd*(trim1_code-2*floor(trim1_code/2))}
+vt11 t11 0 {vdd*(floor(trim1_code/2)-2*floor(trim1_code/4))}
+vt12 t12 0 {vdd*floor(trim1_code/4)}
+vt10b t10b 0 {vdd-vdd*(trim1_code-2*floor(trim1_code/2))}
+vt11b t11b 0 {vdd-vdd*(floor(trim1_code/2)-2*floor(trim1_code/4))}
+vt12b t12b 0 {vdd-vdd*floor(trim1_code/4)}
+vt20 t20 0 {vdd*(trim2_code-2*floor(trim2_code/2))}
+vt21 t21 0 {vdd*(floor(trim2_code/2)-2*floor(trim2_code/4))}
+vt22 t22 0 {vdd*floor(trim2_code/4)}
+vt20b t20b 0 {vdd-vdd*(trim2_code-2*floor(trim2_code/2))}
+vt21b t21b 0 {vdd-vdd*(floor(trim2_code/2)-2*floor(trim2_code/4))}
+vt22b t22b 0 {vdd-vdd*floor(trim2_code/4)}
+
+* one source split into a differential input at 0.6 V, through 50 ohm
+vin drive 0 dc 0 ac 1
+vcm_in cmi 0 0.6
+einp inp_s cmi drive 0 0.5
+einn inn_s cmi drive 0 -0.5
+rinp inp_s inp 50
+rinn inn_s inn 50
+
+* input resistors and FIR DAC taps, two taps at d = 1 and two at d = 0
+xcore 0 inp inn s1p s1n vrefn vrefp vrefn vrefp vrefp vrefn vrefp vrefn dac_core
+
+* first integrator
+xint1 vdd 0 ib1 vcm s1p s1n x1p x1n rst rstb t10 t11 t12 t10b t11b t12b integ1
+
+* r12
+xr12p x1p s2p 0 rppd w=1e-6 l={r12_l} m=1 b=0
+xr12n x1n s2n 0 rppd w=1e-6 l={r12_l} m=1 b=0
+
+* compensation DAC, pairs shorted as while the clock is high
+xc0p sw0 s2p 0 rppd w=1e-6 l={rcomp0_l} m=1 b=0
+xc0n sw0 s2n 0 rppd w=1e-6 l={rcomp0_l} m=1 b=0
+xc1p sw1 s2p 0 rppd w=1e-6 l={rcomp1_l} m=1 b=0
+xc1n sw1 s2n 0 rppd w=1e-6 l={rcomp1_l} m=1 b=0
+xc2p sw2 s2p 0 rppd w=1e-6 l={rcomp2_l} m=1 b=0
+xc2n sw2 s2n 0 rppd w=1e-6 l={rcomp2_l} m=1 b=0
+xc3p sw3 s2p 0 rppd w=1e-6 l={rcomp3_l} m=1 b=0
+xc3n sw3 s2n 0 rppd w=1e-6 l={rcomp3_l} m=1 b=0
+
+* second integrator
+xint2 vdd 0 ib2 vcm s2p s2n x2p x2n rst rstb t20 t21 t22 t20b t21b t22b integ2
+
+* resonator and comparator
+xrgp x2p s1n 0 rppd w=1e-6 l={rg_l} m=1 b=0
+xrgn x2n s1p 0 rppd w=1e-6 l={rg_l} m=1 b=0
+xquant vdd 0 clk x2p x2n q qb comparator
+
+.control
+set num_threads=1
+noise v(x2p,x2n) vin dec 50 10 250k 1
+setplot noise1
+
+* own trapezoidal sums, because the analysis' own totals go wrong where the gain changes fast
+let gain2 = (onoise_spectrum/inoise_spectrum)^2
+let total = integ(inoise_spectrum^2)
+let last = length(total)-1
+let inband_uv = 1e6*sqrt(total[last])
+
+* shares by device group; the rest is nearly all input and tap resistors in dac_core
+let part = integ((onoise_n.xint1.xota.xm1p.nsg13_lv_nmos^2+onoise_n.xint1.xota.xm1n.nsg13_lv_nmos^2)/gain2)
+let share_m1_pct = 100*part[last]/total[last]
+let part = integ((onoise_n.xint1.xota.xm3p.nsg13_lv_nmos^2+onoise_n.xint1.xota.xm3n.nsg13_lv_nmos^2)/gain2)
+let share_m3_pct = 100*part[last]/total[last]
+let part = integ((onoise_n.xint1.xota.xm4p.nsg13_lv_pmos^2+onoise_n.xint1.xota.xm4n.nsg13_lv_pmos^2)/gain2)
+let share_m4_pct = 100*part[last]/total[last]
+let part = integ((onoise_n.xint1.xota.xm5p.nsg13_lv_pmos^2+onoise_n.xint1.xota.xm5n.nsg13_lv_pmos^2+onoise_n.xint1.xota.xm6p.nsg13_lv_nmos^2+onoise_n.xint1.xota.xm6n.nsg13_lv_nmos^2)/gain2)
+let share_m5_pct = 100*part[last]/total[last]
+let part = integ((onoise_n.xint2.xota.xm1p.nsg13_lv_nmos^2+onoise_n.xint2.xota.xm1n.nsg13_lv_nmos^2+onoise_n.xint2.xota.xm4p.nsg13_lv_pmos^2+onoise_n.xint2.xota.xm4n.nsg13_lv_pmos^2)/gain2)
+let share_ota2_pct = 100*part[last]/total[last]
+let part = integ((onoise_n.xc0p.nr1^2+onoise_n.xc0n.nr1^2+onoise_n.xc1p.nr1^2+onoise_n.xc1n.nr1^2+onoise_n.xc2p.nr1^2+onoise_n.xc2n.nr1^2+onoise_n.xc3p.nr1^2+onoise_n.xc3n.nr1^2)/gain2)
+let share_comp_pct = 100*part[last]/total[last]
+let part = integ((onoise_n.xr12p.nr1^2+onoise_n.xr12n.nr1^2+onoise_n.xrgp.nr1^2+onoise_n.xrgn.nr1^2)/gain2)
+let share_r12rg_pct = 100*part[last]/total[last]
+let share_rest_pct = 100-share_m1_pct-share_m3_pct-share_m4_pct-share_m5_pct-share_ota2_pct-share_comp_pct-share_r12rg_pct
+print inband_uv share_m1_pct share_m3_pct share_m4_pct share_m5_pct share_ota2_pct share_comp_pct share_r12rg_pct share_rest_pct
+.endc
+.end

@@ -1,0 +1,118 @@
+first OTA, loop gain in its integrator
+
+* the loop is cut differentially between the summing nodes s1p/s1n and the OTA inputs g1p/g1n;
+* Tian's two injections (a series voltage, then a shunt current, each with opposite signs on the
+* two sides) give the differential return ratio, and the zero-volt cut keeps the DC operating point;
+* integ1 is assembled here from its two parts, ota1 and bank1, so that the cut can sit between them
+
+.include ../spice/loop.spice
+.include ../spice/trim.spice
+.include ../spice/integrator.spice
+.param vac=1 iac=0
+
+* supply, references and bias
+vsupply vdd 0 {vdd}
+vrefp_src vrefp_s 0 1.0
+vrefn_src vrefn_s 0 0.2
+rrefp vrefp_s vrefp 10
+rrefn vrefn_s vrefn 10
+ibias_src vdd ibias 10u
+xbias vdd 0 ibias vrefp vrefn ib1 ib2 vcm bias
+
+* reset released and clock low, through 50 ohm
+vrst rst_s 0 0
+rrst rst_s rst 50
+vrstb rstb_s 0 {vdd}
+rrstb rstb_s rstb 50
+vclock clk_s 0 0
+rclock clk_s clk 50
+
+* trim levels
+vt10 t10 0 {vdd*(trim1_code-2*floor(trim1_code/2))}
+vt11 t11 0 {vdd*(floor(trim1_code/2)-2*floor(trim1_code/4))}
+vt12 t12 0 {vdd*floor(trim1_code/4)}
+vt10b t10b 0 {vdd-vdd*(trim1_code-2*floor(trim1_code/2))}
+vt11b t11b 0 {vdd-vdd*(floor(trim1_code/2)-2*floor(trim1_code/4))}
+vt12b t12b 0 {vdd-vdd*floor(trim1_code/4)}
+vt20 t20 0 {vdd*(trim2_code-2*floor(trim2_code/2))}
+vt21 t21 0 {vdd*(floor(trim2_code/2)-2*floor(trim2_code/4))}
+vt22 t22 0 {vdd*floor(trim2_code/4)}
+vt20b t20b 0 {vdd-vdd*(trim2_code-2*floor(trim2_code/2))}
+vt21b t21b 0 {vdd-vdd*(floor(trim2_code/2)-2*floor(trim2_code/4))}
+vt22b t22b 0 {vdd-vdd*floor(trim2_code/4)}
+
+* input at 0.6 V through 50 ohm
+vinp inp_s 0 0.6
+vinn inn_s 0 0.6
+rinp inp_s inp 50
+rinn inn_s inn 50
+
+* input resistors and FIR DAC taps, two taps at d = 1 and two at d = 0
+xcore 0 inp inn s1p s1n vrefn vrefp vrefn vrefp vrefp vrefn vrefp vrefn dac_core
+
+* first integrator, cut at the OTA inputs
+vcutp g1p s1p dc 0 ac {vac}
+vcutn g1n s1n dc 0 ac {vac} 180
+icutp 0 g1p dc 0 ac {iac}
+icutn 0 g1n dc 0 ac {iac} 180
+xota1 vdd 0 ib1 vcm g1n g1p x1p x1n ota1
+xbank1 vdd 0 s1p s1n x1p x1n rstb t10 t11 t12 t10b t11b t12b bank1
+
+* r12
+xr12p x1p s2p 0 rppd w=1e-6 l={r12_l} m=1 b=0
+xr12n x1n s2n 0 rppd w=1e-6 l={r12_l} m=1 b=0
+
+* compensation DAC, pairs shorted as while the clock is high
+xc0p sw0 s2p 0 rppd w=1e-6 l={rcomp0_l} m=1 b=0
+xc0n sw0 s2n 0 rppd w=1e-6 l={rcomp0_l} m=1 b=0
+xc1p sw1 s2p 0 rppd w=1e-6 l={rcomp1_l} m=1 b=0
+xc1n sw1 s2n 0 rppd w=1e-6 l={rcomp1_l} m=1 b=0
+xc2p sw2 s2p 0 rppd w=1e-6 l={rcomp2_l} m=1 b=0
+xc2n sw2 s2n 0 rppd w=1e-6 l={rcomp2_l} m=1 b=0
+xc3p sw3 s2p 0 rppd w=1e-6 l={rcomp3_l} m=1 b=0
+xc3n sw3 s2n 0 rppd w=1e-6 l={rcomp3_l} m=1 b=0
+
+* second integrator
+xint2 vdd 0 ib2 vcm s2p s2n x2p x2n rst rstb t20 t21 t22 t20b t21b t22b integ2
+
+* resonator and comparator
+xrgp x2p s1n 0 rppd w=1e-6 l={rg_l} m=1 b=0
+xrgn x2n s1p 0 rppd w=1e-6 l={rg_l} m=1 b=0
+xquant vdd 0 clk x2p x2n q qb comparator
+
+.control
+set num_threads=1
+save v(g1p) v(g1n) v(x1p) v(x1n) i(vcutp) i(vcutn)
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 40 1 10g
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 40 1 10g
+
+* return ratio of the differential half circuit
+let v1 = (ac1.v(g1p)-ac1.v(g1n))/2
+let i1 = (ac1.i(vcutp)-ac1.i(vcutn))/2
+let v2 = (ac2.v(g1p)-ac2.v(g1n))/2
+let i2 = (ac2.i(vcutp)-ac2.i(vcutn))/2
+let loop = 1/(1/(2*(i1*v2-v1*i2)+v1+i2)-1)
+let loopdb = db(loop)
+let loopph = 180/pi*cph(loop)
+
+* gain_db is the OTA's own gain from its gates to its outputs at 10 Hz, from the voltage run
+let ota = (ac1.v(x1p)-ac1.v(x1n))/(ac1.v(g1n)-ac1.v(g1p))
+let otadb = db(ota)
+
+meas ac gain_db find otadb at=10
+meas ac ugf_hz when loopdb=0 fall=last
+meas ac phase_deg find loopph at=ugf_hz
+meas ac f180_hz when loopph=-180 cross=1
+meas ac loop180_db find loopdb at=f180_hz
+let pm_deg = 180+phase_deg-360*ceil(phase_deg/360)
+let ugf_mhz = ugf_hz/1e6
+let gm_db = -loop180_db
+print pm_deg ugf_mhz gm_db
+.endc
+.end

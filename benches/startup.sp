@@ -1,0 +1,46 @@
+sibstream start-up from a supply ramp
+.param trim_set=0
+.param ts=41.6667n ramp=1u t_release=1.5u record=200
+
+* supply, references and bias ramped together from zero
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+vground vss 0 0
+vrefp_src vrefp_s 0 pwl(0 0 {ramp} 1.0)
+vrefn_src vrefn_s 0 pwl(0 0 {ramp} 0.2)
+rrefp vrefp_s vrefp 10
+rrefn vrefn_s vrefn 10
+crefp vrefp 0 100p
+crefn vrefn 0 100p
+vbias_supply vbias_s 0 pwl(0 0 {ramp} {vdd})
+ibias_src vbias_s ibias 10u
+
+* clock running from the start, its swing following the supply
+vclock_phase clk_phase 0 pulse(0 1 {ts/2} 100p 100p {ts/2-100p} {ts})
+bclock clk_s 0 v=v(clk_phase)*v(vdd)
+rclock clk_s clk 50
+
+* reset held until the supply is up
+vreset_phase rst_phase 0 pwl(0 0 {t_release} 0 {t_release+100p} 1)
+breset rst_s 0 v=v(rst_phase)*v(vdd)
+rreset rst_s rst_n 50
+
+* dc input, its common mode ramped with the references
+vinp inp_s 0 pwl(0 0 {ramp} {0.6+vin_fs/2})
+vinn inn_s 0 pwl(0 0 {ramp} {0.6-vin_fs/2})
+rinp inp_s inp 50
+rinn inn_s inn 50
+
+.include dut.spice
+.param vin_fs=0.4
+.tran 2n {(record+1)*ts}
+.meas tran vin_used param='vin_fs'
+.meas tran vdd_used param='vdd'
+.meas tran first_edge param='0.5*ts+50p'
+.meas tran period param='ts'
+.meas tran record_used param='record'
+.control
+save v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+run
+wrdata startup.txt v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+.endc
+.end

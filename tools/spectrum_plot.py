@@ -1,0 +1,49 @@
+"""Spectrum of the modulator bench's bitstream, as a small PNG."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bitstream  # noqa: E402
+
+SAMPLE_RATE = 24e6
+SIGNAL_BIN = 5
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: spectrum_plot.py RUN_FOLDER PNG", file=sys.stderr)
+        return 2
+    found = sorted(Path(argv[1]).rglob("bits.txt"))
+    if not found:
+        print(f"spectrum_plot: no bits.txt under {argv[1]}", file=sys.stderr)
+        return 1
+    bits = np.loadtxt(found[0])
+    band = bits.size // 96
+    sndr = bitstream.sndr_db(bits, SIGNAL_BIN, band)
+    window = np.blackman(bits.size)
+    spectrum = np.abs(np.fft.rfft((bits - bits.mean()) * window)) ** 2
+    full_scale = (bits.size * window.mean() / 2) ** 2
+    frequency = np.arange(spectrum.size) * SAMPLE_RATE / bits.size
+
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.semilogx(frequency[1:], 10 * np.log10(spectrum[1:] / full_scale + 1e-30), linewidth=0.7)
+    axes.axvline(250e3, color="grey", linestyle="--", linewidth=0.7)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("dBFS")
+    axes.set_title(f"{bits.size} cycles, SNDR {sndr:.1f} dB", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(argv[2])
+    print(f"sndr_db = {sndr:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
