@@ -300,3 +300,19 @@ C {sg13g2_pr/cap_cpara.sym} 560 1910 0 0 {name=CW4 model=cparasitic C=3f spicepr
 C {lab_pin.sym} 560 1880 2 1 {name=l97 sig_type=std_logic lab=an}
 C {lab_pin.sym} 560 1940 2 1 {name=l98 sig_type=std_logic lab=vss}
 T {wire load inside the cell} 650 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 2110 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 400 2080 2 1 {name=lw0a sig_type=std_logic lab=xpa}
+C {lab_pin.sym} 400 2140 2 1 {name=lw0b sig_type=std_logic lab=vss}
+T {3 fF, the short link between the data and phase switches} 420 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 700 2110 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 700 2080 2 1 {name=lw1a sig_type=std_logic lab=xpn}
+C {lab_pin.sym} 700 2140 2 1 {name=lw1b sig_type=std_logic lab=vss}
+T {3 fF, the short link between the data and phase switches} 720 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 2110 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1000 2080 2 1 {name=lw2a sig_type=std_logic lab=xna}
+C {lab_pin.sym} 1000 2140 2 1 {name=lw2b sig_type=std_logic lab=vss}
+T {3 fF, the short link between the data and phase switches} 1020 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 2110 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1300 2080 2 1 {name=lw3a sig_type=std_logic lab=xnn}
+C {lab_pin.sym} 1300 2140 2 1 {name=lw3b sig_type=std_logic lab=vss}
+T {3 fF, the short link between the data and phase switches} 1320 2100 0 0 0.2 0.2 {}
