@@ -160,6 +160,7 @@ C {lab_pin.sym} 580 410 2 1 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 380 2 1 {name=l54 sig_type=std_logic lab=vss}
 T {second inverter} 650 370 0 0 0.2 0.2 {}
 T {data switches} 0 510 0 0 0.3 0.3 {}
+T {the PMOS data switches sit in an n-well of their own on vrefp; with the well on vdd, ngspice stopped at clock edges with trouble at vrefp} 0 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=MPDA
 l=0.13u
 w=48u
@@ -171,7 +172,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 750 2 1 {name=l55 sig_type=std_logic lab=xpa}
 C {lab_pin.sym} -20 720 0 0 {name=l56 sig_type=std_logic lab=db}
 C {lab_pin.sym} 20 690 2 1 {name=l57 sig_type=std_logic lab=vrefp}
-C {lab_pin.sym} 20 720 2 1 {name=l58 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 720 2 1 {name=l58 sig_type=std_logic lab=vrefp}
 T {vrefp to ap for d = 1; 57 ohm, Vsg 1 V} 90 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 720 0 0 {name=MNDA
 l=0.13u
@@ -197,7 +198,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 920 2 1 {name=l63 sig_type=std_logic lab=xpn}
 C {lab_pin.sym} -20 890 0 0 {name=l64 sig_type=std_logic lab=dd}
 C {lab_pin.sym} 20 860 2 1 {name=l65 sig_type=std_logic lab=vrefp}
-C {lab_pin.sym} 20 890 2 1 {name=l66 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 890 2 1 {name=l66 sig_type=std_logic lab=vrefp}
 T {vrefp to an for d = 0; as MPDA} 90 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 890 0 0 {name=MNDN
 l=0.13u
