@@ -30,7 +30,33 @@ Every DAC drives current only while the clock is low and has its resistor pair s
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of commit e598ffb (`signoff run signoff/sibstream.toml` on 8 cores), on the schematic netlists with the kit's estimated junction areas and the schematics' wire loads; no block has an extracted layout yet, and no figure comes from the real-number model, which is not built. The value is the worst over the corners and points that the row covers.
+
+| row | figure | limit | value | corner | source |
+|---|---|---|---|---|---|
+| dc_transfer | bitstream mean over 256 cycles against the input, -0.8 to 0.8 FS | at most 2% FS | 0.625% FS (14 of 15 runs; 1 at tt stopped, see below) | tt, slow_cold, fast_hot at 0.4 FS | schematic |
+| dc_transfer_mismatch | the same, 8 mismatch samples at -0.8 and 0.8 FS | at most 2% FS | 0.469% FS (11 of 16 samples; 5 stopped) | tt | schematic |
+| function_tt | SNDR of a -6 dBFS sine, 2048 cycles | at least 60 dB | 70.0 dB | tt | schematic |
+| startup | supply ramp to settled common modes and a tracking bitstream | at most 10 us | 1.56 us | fast_hot | schematic |
+| supply_current | mean supply current while converting, 1.2 V | at most 3 mA | 1.85 mA | tt | schematic |
+| ota1_gain | OTA1 DC gain in its integrator loop | at least 60 dB | 65.4 dB | fast_hot | schematic, not yet extracted |
+| ota1_phase_margin | OTA1 phase margin in its integrator loop | at least 55 deg | 62.1 deg | fast_hot | schematic, not yet extracted |
+| ota2_phase_margin | OTA2 phase margin in its integrator loop | at least 55 deg | 63.5 deg | fast_hot | schematic |
+| cmfb1_phase_margin | OTA1 common-mode loop | at least 45 deg | 58.8 deg | fast_hot | schematic |
+| cmfb2_phase_margin | OTA2 common-mode loop | at least 45 deg | 57.2 deg | tt | schematic |
+| noise | input-referred noise, 10 Hz to 250 kHz, estimated from .noise | at most 40 uV rms | 32.4 uV rms | fast_hot | schematic |
+| rc_trim_27c | worse integrator RC against nominal, code chosen at 27 C | at most 5% | 3.1% | tt | schematic |
+| rc_trim_temp | the same at -40 and 125 C | at most 10% | 6.4% | tt, 125 C | schematic |
+| tap_order | cycles in which a tap is not the previous cycle's tap before it | 0 | 0 | every completed dc transfer run | schematic |
+| ff1_hold_margin | comparator clock-to-q less the first flip-flop's hold time | at least 100 ps | 280 ps | fast_hot | schematic |
+| tap_sign | taps whose one-cycle flip fails to move x2 against the decision | 0 | 0 | every corner | schematic |
+| sndr_model, jitter_penalty, model_agreement | model rows | 66 dB, 3 dB, 1% FS | not built | | model |
+
+In that run ngspice stopped with "timestep too small" at node vrefp on a clock edge in 6 of the 25 whole-circuit transients at tt, which therefore gave no value; no run at slow_cold or fast_hot stopped. The next commit puts the PMOS data switches of the DAC cell in an n-well on vrefp, after which five of the stopping cases ran through. The rows that need a whole-circuit transient stay open in `signoff/pending` until whole runs confirm it. The loop design script gives 68.1, 66.8 and 65.6 dB of ideal peak SNDR at 0, 20 and 30 ps of clock jitter at the worse trimmed RC (normalised loop of `design/loop.py`, not the SystemVerilog model). Everything that is not built is listed in `signoff/pending`.
+
+![Spectrum of the modulator bench at tt](doc/spectrum_tt.png)
+
+The spectrum above is the bitstream of the function_tt run in the same CI run (2048 cycles, Blackman window, schematic), drawn by `tools/spectrum_plot.py`; `make modulator` draws it again into `build/spectrum.png`.
 
 ## Use
 
@@ -48,7 +74,14 @@ The flow needs ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`, Python 
 
 ## Simulation cost
 
-CPU_TABLE
+| measurement | CPU time a clock cycle |
+|---|---|
+| one whole-circuit run at tt on an idle machine, 14 cycles (reltol 1e-3, 2 ns step ceiling) | 1.1 s |
+| dc transfer runs at tt in the CI run, eight at a time | 1.4 to 1.9 s |
+| dc transfer runs at slow_cold in the CI run, eight at a time | 1.4 to 1.8 s |
+| the 2048-cycle modulator run at tt in the CI run | 1.5 s |
+
+The plan's budget is 0.5 s a cycle, so every figure above is over it. The whole circuit has about 390 MOS devices, of which the eight DAC switch cells hold 160, and takes about 100 accepted time points a cycle. The CI run took 76 minutes on 8 cores (340 minutes of CPU), with the 2048-cycle modulator run as its tail; the aim is 30 minutes.
 
 ## Files
 
