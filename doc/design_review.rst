@@ -36,7 +36,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - serious
      - Input devices of 200 um^2, switch resistance well below 0.2% of a tap, source impedance in the benches, 1.8% budget.
      - dc_transfer_mismatch, 8 samples at +-0.8 FS
-     - yes, 8 samples at tt
+     - yes, 8 samples at tt, 11 of 16 runs completed
    * - R5
      - At trimmed RC 0.96 the release from reset with full taps drives x1 to 0.70 V and x2 to 0.95 V differential, past what the outputs allow at 1.08 V.
      - serious
@@ -48,7 +48,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - serious
      - 0.5 s a cycle budget, every run in parallel, CPU per cycle measured and written in the README.
      - whole-circuit runs at tt and slow_cold
-     - yes; 1.0 to 1.2 s a cycle, over the budget
+     - yes; 1.1 s a cycle alone and 1.4 to 1.9 s with eight runs at once, over the budget
    * - R7
      - An overload threshold of 32 equal bits trips at 0.94 FS on legal patterns, and each integrator reset folds the transfer back.
      - serious
