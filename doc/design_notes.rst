@@ -64,7 +64,7 @@ Whole-circuit CPU time
    Symptom: 2.3 s of CPU a clock cycle at tt, 254 accepted time points a cycle, in the first whole-circuit run. Cause: a 0.5 ns step ceiling and reltol of 1e-4. Fix: a 2 ns step ceiling and reltol of 1e-3, which gave the same bitstream mean over 256 cycles at 0.4 FS (0.156% FS error both ways) at 1.1 s a cycle. That is still twice the plan's 0.5 s budget.
 
 ngspice stops at a clock edge with trouble at vrefp
-   Symptom: about one whole-circuit transient in four at tt stops with "timestep too small" at node vrefp, always on a clock edge; no run at slow_cold or fast_hot has stopped so far. Tried without a cure: reltol of 3e-4 instead of 1e-3, the KLU solver, a pivot tolerance of 0.1, rshunt of 1e12 ohm, itl4 of 100, a 10 ohm, 1 ohm or 0.01 ohm reference source with 0, 1, 10 or 100 pF of decoupling, and a clock without breakpoints. Each change moved the stop to another cycle or removed it from the one case, so the cause is a near-singular point of the circuit, not a tolerance. Partial fix: the PMOS data switches of the DAC cell sit in an n-well of their own on vrefp instead of vdd. Four cases that stopped before (two of them over their full 290 cycles) then ran through. The cell also carries an estimated 3 fF of wire load on each inner node, and the benches decouple the references with 100 pF. Status: open. A 2048-cycle modulator run at tt with the new well still stopped at cycle 1918, so the well makes the stops rarer without removing them. The rows that need a whole-circuit transient stay open in the list of open items; the next step is a DAC cell without floating inner nodes.
+   Symptom: about one whole-circuit transient in four at tt stops with "timestep too small" at node vrefp, always on a clock edge; no run at slow_cold or fast_hot has stopped so far. Tried without a cure: reltol of 3e-4 instead of 1e-3, the KLU solver, a pivot tolerance of 0.1, rshunt of 1e12 ohm, itl4 of 100, a 10 ohm, 1 ohm or 0.01 ohm reference source with 0, 1, 10 or 100 pF of decoupling, and a clock without breakpoints. Each change moved the stop to another cycle or removed it from the one case, so the cause is a near-singular point of the circuit, not a tolerance. Partial fix: the PMOS data switches of the DAC cell sit in an n-well of their own on vrefp instead of vdd. Four cases that stopped before (two of them over their full 290 cycles) then ran through. The cell also carries an estimated 3 fF of wire load on each inner node, and the benches decouple the references with 100 pF. Status: open. A 2048-cycle modulator run at tt with the new well still stopped at cycle 1918, so the well makes the stops rarer without removing them. The rows in which stops were seen (dc_transfer, dc_transfer_mismatch, tap_order and function_tt) stay open in the list of open items; the next step is a DAC cell without floating inner nodes.
 
 Trim search read the RC products slow
    Symptom: the rc bench chose code 3 at tt and 27 C, and then measured integrator 2 at 6% below nominal, although the search had seen it 2.6% below. Cause: the search fed the eight copies of each integrator from one 50 ohm source resistor, whose drop made them read 2.4% (integrator 1) and 4% (integrator 2) slow; the run at the corner had one copy. Fix: every copy has a source resistor of its own.

@@ -52,7 +52,7 @@ Figures from the CI run of commit e598ffb (`signoff run signoff/sibstream.toml` 
 | tap_sign | taps whose one-cycle flip fails to move x2 against the decision | 0 | 0 | every corner | schematic |
 | sndr_model, jitter_penalty, model_agreement | model rows | 66 dB, 3 dB, 1% FS | not built | | model |
 
-In that run ngspice stopped with "timestep too small" at node vrefp on a clock edge in 6 of the 25 whole-circuit transients at tt, which therefore gave no value; no run at slow_cold or fast_hot stopped. The next commit puts the PMOS data switches of the DAC cell in an n-well on vrefp, after which four of the stopping cases ran through, but a 2048-cycle modulator run at tt still stopped at cycle 1918. The rows that need a whole-circuit transient stay open in `signoff/pending` until the stops are mended. The loop design script gives 68.1, 66.8 and 65.6 dB of ideal peak SNDR at 0, 20 and 30 ps of clock jitter at the worse trimmed RC (normalised loop of `design/loop.py`, not the SystemVerilog model). Everything that is not built is listed in `signoff/pending`.
+In that run ngspice stopped with "timestep too small" at node vrefp on a clock edge in 6 of the 25 whole-circuit transients at tt, which therefore gave no value; no run at slow_cold or fast_hot stopped. The next commit puts the PMOS data switches of the DAC cell in an n-well on vrefp, after which four of the stopping cases ran through, but a 2048-cycle modulator run at tt still stopped at cycle 1918. The rows in which stops were seen (dc_transfer, dc_transfer_mismatch, tap_order and function_tt) stay open in `signoff/pending` until the stops are mended. The loop design script gives 68.1, 66.8 and 65.6 dB of ideal peak SNDR at 0, 20 and 30 ps of clock jitter at the worse trimmed RC (normalised loop of `design/loop.py`, not the SystemVerilog model). Everything that is not built is listed in `signoff/pending`.
 
 ![Spectrum of the modulator bench at tt](doc/spectrum_tt.png)
 
