@@ -42,7 +42,7 @@ vinn inns 0 pwl(0 {0.6+big/2}
 rinp inps inp {rsrc}
 rinn inns inn {rsrc}
 
-xdut vddc vss clk inp inn q qb comparator
+xdut vddc vss clk inp inn q qb vss comparator
 
 * load on q: first flip-flop's d input, two dac switch d inputs and an inverter
 xl1n ql1 q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1

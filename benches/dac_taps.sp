@@ -73,7 +73,7 @@ xreset2 rst rstb vdd vss inv
 * both dacs with the main resistor core
 xcore vss inp inn s1p s1n t0p t0n t1p t1n t2p t2n t3p t3n dac_core
 xfir vdd vss ck ckb rstb d0 d1 d2 d3 vrefp vrefn t0p t0n t1p t1n t2p t2n t3p t3n fir_dac
-xcomp vdd vss ck ckb rstb d0 d1 d2 d3 vrefp vrefn s2p s2n comp_dac
+xcomp vss t0p t0n t1p t1n t2p t2n t3p t3n s2p s2n comp_dac
 
 * other loads on d0 and the clock spine
 xbs d0 bsb vdd vss inv
@@ -87,11 +87,10 @@ vcmp_p cmp_ps 0 pulse(0.35 0.85 {t0+10n} {tr} {tr} {ts-tr} {2*ts})
 vcmp_n cmp_ns 0 pulse(0.85 0.35 {t0+10n} {tr} {tr} {ts-tr} {2*ts})
 rcmp_p cmp_ps cmp_p 1k
 rcmp_n cmp_ns cmp_n 1k
-xcmp vdd vss ck cmp_p cmp_n dref drefb comparator
-xcmp_ff vdd vss ck dref rstb dref1 dref1b dff
+xcmp vdd vss ck cmp_p cmp_n dref drefb rst comparator
+xcmp_ff vdd vss ck dref rstb dref1 dff
 xcmp_l1 dref dref_l1 vdd vss inv
 xcmp_l2 dref dref_l2 vdd vss inv
-xcmp_l3 dref dref_l3 vdd vss inv
 xcmp_w dref vss cparasitic c=10f
 
 * virtual grounds held at the common mode; the input resistors carry no current
@@ -109,7 +108,7 @@ xref ref_a ref_b vss rppd w=1u l=99.38u b=0 m=1
 
 .control
 save v(vdd) v(ck) v(ckb) v(d0) v(d1) v(dref) i(vs1p) i(vs1n) i(vs2p) i(vs2n) i(vref_b)
-save v(xfir.xsw0.en) v(xfir.xsw1.en) v(xfir.xsw0.db) v(xfir.xsw1.db)
+save v(xfir.en) v(xfir.xsw0.db) v(xfir.xsw1.db)
 tran 1n 2.39u
 
 let ts = 41.6667e-9
@@ -187,11 +186,11 @@ let ck_skew_ps = (ck_rise - ckb_fall)/1p
 
 * taps change only after the phase switches have opened
 let te = t0 + 9*ts - 1n
-meas tran en0_off when v(xfir.xsw0.en)=half fall=1 td=$&te
+meas tran en0_off when v(xfir.en)=half fall=1 td=$&te
 meas tran db0_move when v(xfir.xsw0.db)=half fall=1 td=$&te
 meas tran ck9 when v(ck)=half rise=1 td=$&te
 let te = t0 + 10*ts - 1n
-meas tran en1_off when v(xfir.xsw1.en)=half fall=1 td=$&te
+meas tran en1_off when v(xfir.en)=half fall=1 td=$&te
 meas tran db1_move when v(xfir.xsw1.db)=half fall=1 td=$&te
 meas tran ck10 when v(ck)=half rise=1 td=$&te
 let data_margin_ps = min(db0_move - en0_off, db1_move - en1_off)/1p

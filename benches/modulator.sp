@@ -1,7 +1,7 @@
 sibstream sine at -6 dBFS, 2048 cycles
 .param trim_set=0
 .include fixture.spice
-.param record=2048 signal_bin=5
+.param record=2048 signal_bin=11
 .param amp_fs=0.5 fin={signal_bin/(record*ts)}
 .tran 2n {t_release+(64+record+1)*ts}
 .meas tran vdd_used param='vdd'

@@ -51,29 +51,29 @@ rinn inn_s inn 50
 xcore 0 inp inn s1p s1n vrefn vrefp vrefn vrefp vrefp vrefn vrefp vrefn dac_core
 
 * first integrator
-xint1 vdd 0 ib1 vcm s1p s1n x1p x1n rst rstb t10 t11 t12 t10b t11b t12b integ1
+xint1 vdd 0 ib1 vcm s1p s1n x1p x1n rstb t10 t11 t12 t10b t11b t12b integ1
 
 * r12
 xr12p x1p s2p 0 rppd w=1e-6 l={r12_l} m=1 b=0
 xr12n x1n s2n 0 rppd w=1e-6 l={r12_l} m=1 b=0
 
-* compensation DAC, pairs shorted as while the clock is high
-xc0p sw0 s2p 0 rppd w=1e-6 l={rcomp0_l} m=1 b=0
-xc0n sw0 s2n 0 rppd w=1e-6 l={rcomp0_l} m=1 b=0
-xc1p sw1 s2p 0 rppd w=1e-6 l={rcomp1_l} m=1 b=0
-xc1n sw1 s2n 0 rppd w=1e-6 l={rcomp1_l} m=1 b=0
-xc2p sw2 s2p 0 rppd w=1e-6 l={rcomp2_l} m=1 b=0
-xc2n sw2 s2n 0 rppd w=1e-6 l={rcomp2_l} m=1 b=0
-xc3p sw3 s2p 0 rppd w=1e-6 l={rcomp3_l} m=1 b=0
-xc3n sw3 s2n 0 rppd w=1e-6 l={rcomp3_l} m=1 b=0
+* compensation DAC on the FIR switch nodes, p and n swapped, as while the clock is low
+xc0p vrefp s2p 0 rppd w=1e-6 l={rcomp0_l} m=1 b=0
+xc0n vrefn s2n 0 rppd w=1e-6 l={rcomp0_l} m=1 b=0
+xc1p vrefp s2p 0 rppd w=1e-6 l={rcomp1_l} m=1 b=0
+xc1n vrefn s2n 0 rppd w=1e-6 l={rcomp1_l} m=1 b=0
+xc2p vrefn s2p 0 rppd w=1e-6 l={rcomp2_l} m=1 b=0
+xc2n vrefp s2n 0 rppd w=1e-6 l={rcomp2_l} m=1 b=0
+xc3p vrefn s2p 0 rppd w=1e-6 l={rcomp3_l} m=1 b=0
+xc3n vrefp s2n 0 rppd w=1e-6 l={rcomp3_l} m=1 b=0
 
 * second integrator
-xint2 vdd 0 ib2 vcm s2p s2n x2p x2n rst rstb t20 t21 t22 t20b t21b t22b integ2
+xint2 vdd 0 ib2 vcm s2p s2n x2p x2n rstb t20 t21 t22 t20b t21b t22b integ2
 
 * resonator and comparator
 xrgp x2p s1n 0 rppd w=1e-6 l={rg_l} m=1 b=0
 xrgn x2n s1p 0 rppd w=1e-6 l={rg_l} m=1 b=0
-xquant vdd 0 clk x2p x2n q qb comparator
+xquant vdd 0 clk x2p x2n q qb rst comparator
 
 .control
 set num_threads=1
@@ -86,22 +86,15 @@ let total = integ(inoise_spectrum^2)
 let last = length(total)-1
 let inband_uv = 1e6*sqrt(total[last])
 
-* shares by device group; the rest is nearly all input and tap resistors in dac_core
-let part = integ((onoise_n.xint1.xota.xm1p.nsg13_lv_nmos^2+onoise_n.xint1.xota.xm1n.nsg13_lv_nmos^2)/gain2)
-let share_m1_pct = 100*part[last]/total[last]
-let part = integ((onoise_n.xint1.xota.xm3p.nsg13_lv_nmos^2+onoise_n.xint1.xota.xm3n.nsg13_lv_nmos^2)/gain2)
-let share_m3_pct = 100*part[last]/total[last]
-let part = integ((onoise_n.xint1.xota.xm4p.nsg13_lv_pmos^2+onoise_n.xint1.xota.xm4n.nsg13_lv_pmos^2)/gain2)
-let share_m4_pct = 100*part[last]/total[last]
-let part = integ((onoise_n.xint1.xota.xm5p.nsg13_lv_pmos^2+onoise_n.xint1.xota.xm5n.nsg13_lv_pmos^2+onoise_n.xint1.xota.xm6p.nsg13_lv_nmos^2+onoise_n.xint1.xota.xm6n.nsg13_lv_nmos^2)/gain2)
-let share_m5_pct = 100*part[last]/total[last]
+* shares by device group; OTA1 is drawn and its extracted devices are numbered by the extractor,
+* so its share stays in the rest together with the input and tap resistors of dac_core
 let part = integ((onoise_n.xint2.xota.xm1p.nsg13_lv_nmos^2+onoise_n.xint2.xota.xm1n.nsg13_lv_nmos^2+onoise_n.xint2.xota.xm4p.nsg13_lv_pmos^2+onoise_n.xint2.xota.xm4n.nsg13_lv_pmos^2)/gain2)
 let share_ota2_pct = 100*part[last]/total[last]
 let part = integ((onoise_n.xc0p.nr1^2+onoise_n.xc0n.nr1^2+onoise_n.xc1p.nr1^2+onoise_n.xc1n.nr1^2+onoise_n.xc2p.nr1^2+onoise_n.xc2n.nr1^2+onoise_n.xc3p.nr1^2+onoise_n.xc3n.nr1^2)/gain2)
 let share_comp_pct = 100*part[last]/total[last]
 let part = integ((onoise_n.xr12p.nr1^2+onoise_n.xr12n.nr1^2+onoise_n.xrgp.nr1^2+onoise_n.xrgn.nr1^2)/gain2)
 let share_r12rg_pct = 100*part[last]/total[last]
-let share_rest_pct = 100-share_m1_pct-share_m3_pct-share_m4_pct-share_m5_pct-share_ota2_pct-share_comp_pct-share_r12rg_pct
-print inband_uv share_m1_pct share_m3_pct share_m4_pct share_m5_pct share_ota2_pct share_comp_pct share_r12rg_pct share_rest_pct
+let share_ota1_core_pct = 100-share_ota2_pct-share_comp_pct-share_r12rg_pct
+print inband_uv share_ota2_pct share_comp_pct share_r12rg_pct share_ota1_core_pct
 .endc
 .end

@@ -73,12 +73,12 @@ xc3p sw3 s2p 0 rppd w=1e-6 l={rcomp3_l} m=1 b=0
 xc3n sw3 s2n 0 rppd w=1e-6 l={rcomp3_l} m=1 b=0
 
 * second integrator
-xint2 vdd 0 ib2 vcm s2p s2n x2p x2n rst rstb t20 t21 t22 t20b t21b t22b integ2
+xint2 vdd 0 ib2 vcm s2p s2n x2p x2n rstb t20 t21 t22 t20b t21b t22b integ2
 
 * resonator and comparator
 xrgp x2p s1n 0 rppd w=1e-6 l={rg_l} m=1 b=0
 xrgn x2n s1p 0 rppd w=1e-6 l={rg_l} m=1 b=0
-xquant vdd 0 clk x2p x2n q qb comparator
+xquant vdd 0 clk x2p x2n q qb rst comparator
 
 .control
 set num_threads=1

@@ -51,7 +51,7 @@ rinn inn_s inn 50
 xcore 0 inp inn s1p s1n vrefn vrefp vrefn vrefp vrefp vrefn vrefp vrefn dac_core
 
 * first integrator
-xint1 vdd 0 ib1 vcm s1p s1n x1p x1n rst rstb t10 t11 t12 t10b t11b t12b integ1
+xint1 vdd 0 ib1 vcm s1p s1n x1p x1n rstb t10 t11 t12 t10b t11b t12b integ1
 
 * r12
 xr12p x1p s2p 0 rppd w=1e-6 l={r12_l} m=1 b=0
@@ -78,7 +78,7 @@ xbank2 vdd 0 s2p s2n x2p x2n rstb t20 t21 t22 t20b t21b t22b bank2
 * resonator and comparator
 xrgp x2p s1n 0 rppd w=1e-6 l={rg_l} m=1 b=0
 xrgn x2n s1p 0 rppd w=1e-6 l={rg_l} m=1 b=0
-xquant vdd 0 clk x2p x2n q qb comparator
+xquant vdd 0 clk x2p x2n q qb rst comparator
 
 .control
 set num_threads=1

@@ -6,6 +6,7 @@ sibstream tap signs: one tap of each dac flipped for one cycle moves x2 against 
 .include ../spice/loop.spice
 .include ../spice/trim.spice
 .include ../spice/integrator.spice
+.include ../spice/comp_dac.spice
 
 * supply, references and bias
 vsupply vdd 0 {vdd}
@@ -49,7 +50,7 @@ xtrim21 t21 t21b vdd vss inv
 xtrim22 t22 t22b vdd vss inv
 
 * tap data, changed while the clock is high: every tap alternates 0 1 0 1 from cycle 1 on,
-* and the flipped one of the eight (0 to 3 fir, 4 to 7 compensation) is 1 in cycle 2
+* and the flipped one of the four is 1 in cycle 2
 vd0 d0_s 0 pwl(0 0 {1.5*ts+2n} {vdd*0} {1.5*ts+2n+tr} {vdd*1} {2.5*ts+2n} {vdd*1} {2.5*ts+2n+tr} {vdd*(flipped==0 ? 1 : 0)} {3.5*ts+2n} {vdd*(flipped==0 ? 1 : 0)} {3.5*ts+2n+tr} {vdd*1} {4.5*ts+2n} {vdd*1} {4.5*ts+2n+tr} {vdd*0} {5.5*ts+2n} {vdd*0} {5.5*ts+2n+tr} {vdd*1} {6.5*ts+2n} {vdd*1} {6.5*ts+2n+tr} {vdd*0} {7.5*ts+2n} {vdd*0} {7.5*ts+2n+tr} {vdd*1})
 rd0 d0_s d0 1k
 vd1 d1_s 0 pwl(0 0 {1.5*ts+2n} {vdd*0} {1.5*ts+2n+tr} {vdd*1} {2.5*ts+2n} {vdd*1} {2.5*ts+2n+tr} {vdd*(flipped==1 ? 1 : 0)} {3.5*ts+2n} {vdd*(flipped==1 ? 1 : 0)} {3.5*ts+2n+tr} {vdd*1} {4.5*ts+2n} {vdd*1} {4.5*ts+2n+tr} {vdd*0} {5.5*ts+2n} {vdd*0} {5.5*ts+2n+tr} {vdd*1} {6.5*ts+2n} {vdd*1} {6.5*ts+2n+tr} {vdd*0} {7.5*ts+2n} {vdd*0} {7.5*ts+2n+tr} {vdd*1})
@@ -58,70 +59,63 @@ vd2 d2_s 0 pwl(0 0 {1.5*ts+2n} {vdd*0} {1.5*ts+2n+tr} {vdd*1} {2.5*ts+2n} {vdd*1
 rd2 d2_s d2 1k
 vd3 d3_s 0 pwl(0 0 {1.5*ts+2n} {vdd*0} {1.5*ts+2n+tr} {vdd*1} {2.5*ts+2n} {vdd*1} {2.5*ts+2n+tr} {vdd*(flipped==3 ? 1 : 0)} {3.5*ts+2n} {vdd*(flipped==3 ? 1 : 0)} {3.5*ts+2n+tr} {vdd*1} {4.5*ts+2n} {vdd*1} {4.5*ts+2n+tr} {vdd*0} {5.5*ts+2n} {vdd*0} {5.5*ts+2n+tr} {vdd*1} {6.5*ts+2n} {vdd*1} {6.5*ts+2n+tr} {vdd*0} {7.5*ts+2n} {vdd*0} {7.5*ts+2n+tr} {vdd*1})
 rd3 d3_s d3 1k
-vd4 d4_s 0 pwl(0 0 {1.5*ts+2n} {vdd*0} {1.5*ts+2n+tr} {vdd*1} {2.5*ts+2n} {vdd*1} {2.5*ts+2n+tr} {vdd*(flipped==4 ? 1 : 0)} {3.5*ts+2n} {vdd*(flipped==4 ? 1 : 0)} {3.5*ts+2n+tr} {vdd*1} {4.5*ts+2n} {vdd*1} {4.5*ts+2n+tr} {vdd*0} {5.5*ts+2n} {vdd*0} {5.5*ts+2n+tr} {vdd*1} {6.5*ts+2n} {vdd*1} {6.5*ts+2n+tr} {vdd*0} {7.5*ts+2n} {vdd*0} {7.5*ts+2n+tr} {vdd*1})
-rd4 d4_s d4 1k
-vd5 d5_s 0 pwl(0 0 {1.5*ts+2n} {vdd*0} {1.5*ts+2n+tr} {vdd*1} {2.5*ts+2n} {vdd*1} {2.5*ts+2n+tr} {vdd*(flipped==5 ? 1 : 0)} {3.5*ts+2n} {vdd*(flipped==5 ? 1 : 0)} {3.5*ts+2n+tr} {vdd*1} {4.5*ts+2n} {vdd*1} {4.5*ts+2n+tr} {vdd*0} {5.5*ts+2n} {vdd*0} {5.5*ts+2n+tr} {vdd*1} {6.5*ts+2n} {vdd*1} {6.5*ts+2n+tr} {vdd*0} {7.5*ts+2n} {vdd*0} {7.5*ts+2n+tr} {vdd*1})
-rd5 d5_s d5 1k
-vd6 d6_s 0 pwl(0 0 {1.5*ts+2n} {vdd*0} {1.5*ts+2n+tr} {vdd*1} {2.5*ts+2n} {vdd*1} {2.5*ts+2n+tr} {vdd*(flipped==6 ? 1 : 0)} {3.5*ts+2n} {vdd*(flipped==6 ? 1 : 0)} {3.5*ts+2n+tr} {vdd*1} {4.5*ts+2n} {vdd*1} {4.5*ts+2n+tr} {vdd*0} {5.5*ts+2n} {vdd*0} {5.5*ts+2n+tr} {vdd*1} {6.5*ts+2n} {vdd*1} {6.5*ts+2n+tr} {vdd*0} {7.5*ts+2n} {vdd*0} {7.5*ts+2n+tr} {vdd*1})
-rd6 d6_s d6 1k
-vd7 d7_s 0 pwl(0 0 {1.5*ts+2n} {vdd*0} {1.5*ts+2n+tr} {vdd*1} {2.5*ts+2n} {vdd*1} {2.5*ts+2n+tr} {vdd*(flipped==7 ? 1 : 0)} {3.5*ts+2n} {vdd*(flipped==7 ? 1 : 0)} {3.5*ts+2n+tr} {vdd*1} {4.5*ts+2n} {vdd*1} {4.5*ts+2n+tr} {vdd*0} {5.5*ts+2n} {vdd*0} {5.5*ts+2n+tr} {vdd*1} {6.5*ts+2n} {vdd*1} {6.5*ts+2n+tr} {vdd*0} {7.5*ts+2n} {vdd*0} {7.5*ts+2n+tr} {vdd*1})
-rd7 d7_s d7 1k
 
 * main dac, cross-coupled, into the first integrator
 xcore vss inp inn s1p s1n t0p t0n t1p t1n t2p t2n t3p t3n dac_core
-xfir0 vdd vss vrefp vrefn d0 ckb ck rstb t0n t0p dac_switch
-xfir1 vdd vss vrefp vrefn d1 ckb ck rstb t1n t1p dac_switch
-xfir2 vdd vss vrefp vrefn d2 ckb ck rstb t2n t2p dac_switch
-xfir3 vdd vss vrefp vrefn d3 ckb ck rstb t3n t3p dac_switch
-xint1 vdd vss ib1 vcm s1p s1n x1p x1n rst rstb t10 t11 t12 t10b t11b t12b integ1
+xenable vdd vss ckb rstb en enb dac_enable
+xfir0 vdd vss vrefp vrefn d0 en enb t0n t0p dac_switch
+xfir1 vdd vss vrefp vrefn d1 en enb t1n t1p dac_switch
+xfir2 vdd vss vrefp vrefn d2 en enb t2n t2p dac_switch
+xfir3 vdd vss vrefp vrefn d3 en enb t3n t3p dac_switch
+xint1 vdd vss ib1 vcm s1p s1n x1p x1n rstb t10 t11 t12 t10b t11b t12b integ1
 xr12p x1p s2p vss rppd w=1u l={r12_l} b=0 m=1
 xr12n x1n s2n vss rppd w=1u l={r12_l} b=0 m=1
-
-* compensation dac, straight, into the second integrator
-xcomp0 vdd vss vrefp vrefn d4 ckb ck rstb c0p c0n dac_switch
-xrc0p c0p s2p vss rppd w=1u l={rcomp0_l} b=0 m=1
-xrc0n c0n s2n vss rppd w=1u l={rcomp0_l} b=0 m=1
-xcomp1 vdd vss vrefp vrefn d5 ckb ck rstb c1p c1n dac_switch
-xrc1p c1p s2p vss rppd w=1u l={rcomp1_l} b=0 m=1
-xrc1n c1n s2n vss rppd w=1u l={rcomp1_l} b=0 m=1
-xcomp2 vdd vss vrefp vrefn d6 ckb ck rstb c2p c2n dac_switch
-xrc2p c2p s2p vss rppd w=1u l={rcomp2_l} b=0 m=1
-xrc2n c2n s2n vss rppd w=1u l={rcomp2_l} b=0 m=1
-xcomp3 vdd vss vrefp vrefn d7 ckb ck rstb c3p c3n dac_switch
-xrc3p c3p s2p vss rppd w=1u l={rcomp3_l} b=0 m=1
-xrc3n c3n s2n vss rppd w=1u l={rcomp3_l} b=0 m=1
-xint2 vdd vss ib2 vcm s2p s2n x2p x2n rst rstb t20 t21 t22 t20b t21b t22b integ2
+xint2 vdd vss ib2 vcm s2p s2n x2p x2n rstb t20 t21 t22 t20b t21b t22b integ2
 xrgp x2p s1n vss rppd w=1u l={rg_l} b=0 m=1
 xrgn x2n s1p vss rppd w=1u l={rg_l} b=0 m=1
 
+* compensation dac on the same switch nodes, straight, into a second copy of the second integrator
+* so that its sign is seen apart from the path through the first
+xcomp vss t0p t0n t1p t1n t2p t2n t3p t3n c2p c2n comp_dac
+xbiasc vdd vss ibiasc vrefp vrefn ib1c ib2c vcmc bias
+ibiasc_src vbias_s ibiasc 10u
+xint2c vdd vss ib2c vcmc c2p c2n x2cp x2cn rstb t20 t21 t22 t20b t21b t22b integ2
+xqloadc vdd vss ck x2cp x2cn qc qcb rst comparator
+
 * the quantiser as the load of x2
-xquant vdd vss ck x2p x2n q qb comparator
+xquant vdd vss ck x2p x2n q qb rst comparator
 xqload q qbuf vdd vss inv
 
 .control
-save v(x2p) v(x2n)
-foreach flip -1 0 1 2 3 4 5 6 7
+save v(x2p) v(x2n) v(x2cp) v(x2cn)
+foreach flip -1 0 1 2 3
   alterparam flipped = $flip
   reset
   tran 1n 250n
   meas tran x2p_end find v(x2p) at=248n
   meas tran x2n_end find v(x2n) at=248n
+  meas tran x2cp_end find v(x2cp) at=248n
+  meas tran x2cn_end find v(x2cn) at=248n
   let x2_end = x2p_end - x2n_end
+  let x2c_end = x2cp_end - x2cn_end
   if $flip < 0
     set x2_base = "$&x2_end"
+    set x2c_base = "$&x2c_end"
   else
     let change = (x2_end - $x2_base) * 1000
+    let changec = (x2c_end - $x2c_base) * 1000
     set change$flip = "$&change"
+    set changec$flip = "$&changec"
   end
 end
 let fir0_dx2_mv = $change0
 let fir1_dx2_mv = $change1
 let fir2_dx2_mv = $change2
 let fir3_dx2_mv = $change3
-let comp0_dx2_mv = $change4
-let comp1_dx2_mv = $change5
-let comp2_dx2_mv = $change6
-let comp3_dx2_mv = $change7
+let comp0_dx2_mv = $changec0
+let comp1_dx2_mv = $changec1
+let comp2_dx2_mv = $changec2
+let comp3_dx2_mv = $changec3
 print fir0_dx2_mv fir1_dx2_mv fir2_dx2_mv fir3_dx2_mv
 print comp0_dx2_mv comp1_dx2_mv comp2_dx2_mv comp3_dx2_mv
 let sign_errors = (fir0_dx2_mv >= 0) + (fir1_dx2_mv >= 0) + (fir2_dx2_mv >= 0) + (fir3_dx2_mv >= 0) + (comp0_dx2_mv >= 0) + (comp1_dx2_mv >= 0) + (comp2_dx2_mv >= 0) + (comp3_dx2_mv >= 0)

@@ -9,6 +9,8 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPICE_OUT = ROOT / "spice" / "loop.spice"
+sys.path.insert(0, str(ROOT / "tools"))
+import spectrum  # noqa: E402
 
 # sampling and signal
 FS = 24e6
@@ -211,27 +213,11 @@ def modulate(amplitude, rc, g, c, jitter, seed_index, seeds=SEEDS, cycles=N_FFT,
 
 
 def band_powers(rows, signal_bin=SIGNAL_BIN, osr=OSR):
-    """Signal and in-band noise power of each row under a periodic Blackman window.
-
-    A coherent tone occupies exactly bins k-2 .. k+2 under this window; bins
-    k-3 .. k+3 go to the signal and bins 0 .. 2 to DC. The noise of the bins
-    left out is restored from the mean of the counted ones.
-    """
-    rows = np.atleast_2d(np.asarray(rows, dtype=float))
-    length = rows.shape[-1]
-    band = length / (2 * osr)
-    signal_bins = np.arange(signal_bin - 3, signal_bin + 4)
-    if signal_bins[0] < 3 or signal_bins[-1] > int(band):
-        raise ValueError("signal bin must lie inside the band, clear of DC")
-    noise_bins = np.setdiff1d(np.arange(3, int(band) + 1), signal_bins)
-    window = np.blackman(length + 1)[:-1]
-    power = np.abs(np.fft.rfft(rows * window, axis=-1)) ** 2
-    return power[:, signal_bins].sum(axis=-1), power[:, noise_bins].mean(axis=-1) * band
+    return spectrum.band_powers(rows, signal_bin, osr)
 
 
 def sndr_db(rows, signal_bin=SIGNAL_BIN, osr=OSR):
-    signal_power, noise_power = band_powers(rows, signal_bin, osr)
-    return 10 * np.log10(signal_power / noise_power)
+    return np.atleast_1d(spectrum.sndr_db(rows, signal_bin, osr))
 
 
 def peak_sndr(c, g, rc_values, jitters, amplitudes_db=AMPLITUDES_DB, seeds=SEEDS, cycles=N_FFT):

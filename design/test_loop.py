@@ -44,6 +44,11 @@ def test_flipped_compensation_runs_away():
     lambda: loop.compensation_weights(2.0, fir=[]),
     lambda: loop.compensation_weights(2.0, fir=[[0.25, 0.25], [0.25, 0.25]]),
     lambda: loop.sndr_db(np.ones(4096), signal_bin=2),
+    lambda: loop.sndr_db(None),
+    lambda: loop.sndr_db(np.ones(1024)),
+    lambda: loop.sndr_db(np.full(65536, math.nan)),
+    lambda: loop.sndr_db([["1", "0"] * 32768]),
+    lambda: loop.sndr_db(np.zeros(65536)),
 ])
 def test_garbled_input_fails(call):
     with pytest.raises(ValueError):
@@ -61,6 +66,19 @@ def test_sndr_of_sine_in_white_noise():
     expected = 10 * math.log10((amplitude**2 / 2) / (sigma**2 / loop.OSR))
     assert np.mean(loop.sndr_db(noisy)) == pytest.approx(expected, abs=0.3)
     assert loop.sndr_db(signal)[0] > 200
+
+
+def test_sndr_of_sine_in_shaped_noise():
+    """(1 - z^-1)^2 noise, whose power in bins 1 to the band edge is known."""
+    length, amplitude, rows = 65536, 0.5, 32
+    band = np.arange(1, int(length / (2 * loop.OSR)) + 1)
+    shape = np.sum(16 * np.sin(np.pi * band / length) ** 4)
+    sigma = math.sqrt(amplitude**2 * length / (4 * shape * 1e7))
+    white = np.random.Generator(np.random.PCG64(8)).normal(0, sigma, (rows, length + 2))
+    n = np.arange(length)
+    noisy = amplitude * np.sin(2 * np.pi * loop.SIGNAL_BIN * n / length + 0.3) + white[:, 2:] - 2 * white[:, 1:-1] + white[:, :-2]
+    signal_power, noise_power = loop.band_powers(noisy)
+    assert 10 * math.log10(signal_power.mean() / noise_power.mean()) == pytest.approx(70.0, abs=0.3)
 
 
 def test_short_modulator_run():

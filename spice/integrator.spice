@@ -22,28 +22,28 @@ xcfn4 sn xn cap_cmim w=55.06e-6 l=55.06e-6 m=1 $ as p side
 * each bit's switch scales with its capacitor, so every bit has the same 1.7 ns time constant at slow_cold
 xs0p sp b0p t0 t0b vdd vss tgate m=1 $ one switch unit for one capacitor unit
 xc0p b0p xp cap_cmim w=31.37e-6 l=31.37e-6 m=1 $ 0.065 C0 = 1.48 pF
-xk0p b0p xp t0b t0 vdd vss tgate m=1 $ ties the idle plate to the output so that it never floats
+xk0p b0p xp t0 vdd pswitch m=1 $ ties the idle plate to the output so that it never floats
 xs1p sp b1p t1 t1b vdd vss tgate m=2 $ two switch units for two capacitor units
 xc1p b1p xp cap_cmim w=31.37e-6 l=31.37e-6 m=2 $ 0.13 C0
-xk1p b1p xp t1b t1 vdd vss tgate m=1 $ keeper, one unit is ample
+xk1p b1p xp t1 vdd pswitch m=1 $ as xk0p
 xs2p sp b2p t2 t2b vdd vss tgate m=4 $ four switch units for four capacitor units
 xc2p b2p xp cap_cmim w=31.37e-6 l=31.37e-6 m=4 $ 0.26 C0
-xk2p b2p xp t2b t2 vdd vss tgate m=1 $ keeper, one unit is ample
+xk2p b2p xp t2 vdd pswitch m=1 $ as xk0p
 xs0n sn b0n t0 t0b vdd vss tgate m=1 $ as p side
 xc0n b0n xn cap_cmim w=31.37e-6 l=31.37e-6 m=1 $ as p side
-xk0n b0n xn t0b t0 vdd vss tgate m=1 $ as p side
+xk0n b0n xn t0 vdd pswitch m=1 $ as p side
 xs1n sn b1n t1 t1b vdd vss tgate m=2 $ as p side
 xc1n b1n xn cap_cmim w=31.37e-6 l=31.37e-6 m=2 $ as p side
-xk1n b1n xn t1b t1 vdd vss tgate m=1 $ as p side
+xk1n b1n xn t1 vdd pswitch m=1 $ as p side
 xs2n sn b2n t2 t2b vdd vss tgate m=4 $ as p side
 xc2n b2n xn cap_cmim w=31.37e-6 l=31.37e-6 m=4 $ as p side
-xk2n b2n xn t2b t2 vdd vss tgate m=1 $ as p side
+xk2n b2n xn t2 vdd pswitch m=1 $ as p side
 
 * reset
-* only the pmos half of each reset gate is driven, so rst is unused: with the nmos half on, the summing
-* nodes follow an output that falls towards ground, the input pair turns off and the common mode stays low
-xrp sp xp vss rstb vdd vss tgate m=1 $ 1.1 kohm at slow_cold, 35 ns with 30 pF
-xrn sn xn vss rstb vdd vss tgate m=1 $ as p side
+* pmos reset switches alone: with an nmos half the summing nodes would follow an output that falls
+* towards ground, the input pair would turn off and the common mode would stay low
+xrp sp xp rstb vdd pswitch m=8 $ 1.1 kohm at slow_cold, 35 ns with 30 pF
+xrn sn xn rstb vdd pswitch m=8 $ as p side
 
 * wire loads
 xwsp sp vss cparasitic c=30e-15 $ summing node across the array, 30 fF
@@ -63,26 +63,26 @@ xcfn2 sn xn cap_cmim w=44.37e-6 l=44.37e-6 m=1 $ as p side
 * trim bits
 xs0p sp b0p t0 t0b vdd vss tgate m=1 $ one unit, 0.6 ns with 0.52 pF at slow_cold
 xc0p b0p xp cap_cmim w=17.86e-6 l=17.86e-6 m=1 $ 0.065 C0 = 0.48 pF
-xk0p b0p xp t0b t0 vdd vss tgate m=1 $ ties the idle plate to the output so that it never floats
+xk0p b0p xp t0 vdd pswitch m=1 $ ties the idle plate to the output so that it never floats
 xs1p sp b1p t1 t1b vdd vss tgate m=1 $ one unit, 1.1 ns with 1.04 pF
 xc1p b1p xp cap_cmim w=17.86e-6 l=17.86e-6 m=2 $ 0.13 C0
-xk1p b1p xp t1b t1 vdd vss tgate m=1 $ keeper
+xk1p b1p xp t1 vdd pswitch m=1 $ as xk0p
 xs2p sp b2p t2 t2b vdd vss tgate m=2 $ two units, 1.1 ns with 2.08 pF
 xc2p b2p xp cap_cmim w=17.86e-6 l=17.86e-6 m=4 $ 0.26 C0
-xk2p b2p xp t2b t2 vdd vss tgate m=1 $ keeper
+xk2p b2p xp t2 vdd pswitch m=1 $ as xk0p
 xs0n sn b0n t0 t0b vdd vss tgate m=1 $ as p side
 xc0n b0n xn cap_cmim w=17.86e-6 l=17.86e-6 m=1 $ as p side
-xk0n b0n xn t0b t0 vdd vss tgate m=1 $ as p side
+xk0n b0n xn t0 vdd pswitch m=1 $ as p side
 xs1n sn b1n t1 t1b vdd vss tgate m=1 $ as p side
 xc1n b1n xn cap_cmim w=17.86e-6 l=17.86e-6 m=2 $ as p side
-xk1n b1n xn t1b t1 vdd vss tgate m=1 $ as p side
+xk1n b1n xn t1 vdd pswitch m=1 $ as p side
 xs2n sn b2n t2 t2b vdd vss tgate m=2 $ as p side
 xc2n b2n xn cap_cmim w=17.86e-6 l=17.86e-6 m=4 $ as p side
-xk2n b2n xn t2b t2 vdd vss tgate m=1 $ as p side
+xk2n b2n xn t2 vdd pswitch m=1 $ as p side
 
-* reset, pmos half only as in bank1
-xrp sp xp vss rstb vdd vss tgate m=1 $ 1.1 kohm at slow_cold, 11 ns with 10 pF
-xrn sn xn vss rstb vdd vss tgate m=1 $ as p side
+* reset, pmos only as in bank1
+xrp sp xp rstb vdd pswitch m=8 $ 1.1 kohm at slow_cold, 11 ns with 10 pF
+xrn sn xn rstb vdd pswitch m=8 $ as p side
 
 * wire loads
 xwsp sp vss cparasitic c=20e-15 $ summing node across the array, 20 fF
@@ -93,12 +93,12 @@ xwxn xn vss cparasitic c=50e-15 $ as p side
 
 * the OTA inputs are crossed so that the capacitors close negative feedback
 
-.subckt integ1 vdd vss ib vcm sp sn xp xn rst rstb t0 t1 t2 t0b t1b t2b
+.subckt integ1 vdd vss ib vcm sp sn xp xn rstb t0 t1 t2 t0b t1b t2b
 xota vdd vss ib vcm sn sp xp xn ota1
 xbank vdd vss sp sn xp xn rstb t0 t1 t2 t0b t1b t2b bank1
 .ends integ1
 
-.subckt integ2 vdd vss ib vcm sp sn xp xn rst rstb t0 t1 t2 t0b t1b t2b
+.subckt integ2 vdd vss ib vcm sp sn xp xn rstb t0 t1 t2 t0b t1b t2b
 xota vdd vss ib vcm sn sp xp xn ota2
 xbank vdd vss sp sn xp xn rstb t0 t1 t2 t0b t1b t2b bank2
 .ends integ2

@@ -23,22 +23,22 @@ xcore vss inp inn s1p s1n t0p t0n t1p t1n t2p t2n t3p t3n dac_core
 xfir vdd vss ck ckb rstb d0 d1 d2 d3 vrefp vrefn t0p t0n t1p t1n t2p t2n t3p t3n fir_dac
 
 * first integrator
-xint1 vdd vss ib1 vcm s1p s1n x1p x1n rst rstb trim1_0 trim1_1 trim1_2 trim1_0b trim1_1b trim1_2b integ1
+xint1 vdd vss ib1 vcm s1p s1n x1p x1n rstb trim1_0 trim1_1 trim1_2 trim1_0b trim1_1b trim1_2b integ1
 
 * coupling into the second integrator
 xr12p x1p s2p vss rppd w=1u l={r12_l} b=0 m=1 $ r12 c2 sets a1 a2
 xr12n x1n s2n vss rppd w=1u l={r12_l} b=0 m=1 $ r12 c2 sets a1 a2
-xcomp vdd vss ck ckb rstb d0 d1 d2 d3 vrefp vrefn s2p s2n comp_dac
+xcomp vss t0p t0n t1p t1n t2p t2n t3p t3n s2p s2n comp_dac
 
 * second integrator
-xint2 vdd vss ib2 vcm s2p s2n x2p x2n rst rstb trim2_0 trim2_1 trim2_2 trim2_0b trim2_1b trim2_2b integ2
+xint2 vdd vss ib2 vcm s2p s2n x2p x2n rstb trim2_0 trim2_1 trim2_2 trim2_0b trim2_1b trim2_2b integ2
 
 * resonator, cross-coupled so the loop is negative
 xrgp x2p s1n vss rppd w=1u l={rg_l} b=0 m=1 $ places the ntf zeros near fb/sqrt(3)
 xrgn x2n s1p vss rppd w=1u l={rg_l} b=0 m=1 $ places the ntf zeros near fb/sqrt(3)
 
 * quantiser and output
-xquant vdd vss ck x2p x2n d0 d0b comparator
+xquant vdd vss ck x2p x2n d0 d0b rst comparator
 xout1 d0 bsb vdd vss inv
 xout2 bsb bs vdd vss inv
 

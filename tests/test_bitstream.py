@@ -6,17 +6,37 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import bitstream  # noqa: E402
+import spectrum  # noqa: E402
 
 PERIOD = 41.6667e-9
 EDGE = 2.1e-9
 
 
-def square_record(bits, step=1e-9, vdd=1.2):
-    """A bitstream as ngspice would save it: each bit held from a rising edge to the next."""
-    time = np.arange(0, EDGE + PERIOD * (len(bits) + 1), step)
-    index = np.clip(np.floor((time - EDGE - 0.5e-9) / PERIOD).astype(int), -1, len(bits) - 1)
+def square_record(bits, step=1e-9, vdd=1.2, delay=0.5e-9, time=None):
+    """A bitstream as ngspice would save it: each bit held from shortly after a rising edge to the next."""
+    if time is None:
+        time = np.arange(0, EDGE + PERIOD * (len(bits) + 1), step)
+    index = np.clip(np.floor((time - EDGE - delay) / PERIOD).astype(int), -1, len(bits) - 1)
     level = np.where(index >= 0, np.asarray(bits)[np.maximum(index, 0)] > 0, 0) * vdd
     return time, level.astype(float)
+
+
+def delayed(bits, shift):
+    return np.concatenate([[-1] * shift, bits[:len(bits) - shift]])
+
+
+def loop_state(time, bits, vin_fs, time_constant=380e-9):
+    """x1 = x1p - x1n of an inverting first integrator fed by the input and the 4-tap RTZ feedback of bits.
+
+    time must hold every clock edge, so that x1 is exact between samples.
+    """
+    middle = (time[1:] + time[:-1]) / 2
+    cycle = np.floor((middle - EDGE) / PERIOD).astype(int)
+    driving = (middle - EDGE - cycle * PERIOD >= PERIOD / 2) & (cycle >= 0)
+    feedback = np.convolve(bits, np.full(4, 0.25))[:len(bits)]
+    pulse = np.where(driving, 2 * feedback[np.clip(cycle, 0, len(bits) - 1)], 0.0)
+    rate = -(vin_fs - pulse) / time_constant
+    return np.concatenate([[0.0], np.cumsum(rate * np.diff(time))])
 
 
 def write_waves(folder, name, waves):
@@ -49,10 +69,18 @@ def test_dc_error_keeps_its_sign():
     assert bitstream.dc_error(bits, 0.25)[0] == pytest.approx(0.0)
 
 
+def test_sampling_at_a_quarter_and_three_quarters():
+    time = np.linspace(0, 3 * PERIOD, 3001)
+    phase = (time - EDGE) / PERIOD % 1
+    level = np.where((phase > 0.5) & (time > EDGE), 1.2, 0.0)
+    assert list(bitstream.sample_bits(time, level, EDGE, PERIOD, 2, 0.6, phase=0.25)) == [-1, -1]
+    assert list(bitstream.sample_bits(time, level, EDGE, PERIOD, 2, 0.6, phase=0.75)) == [1, 1]
+
+
 def test_taps_that_follow_count_no_error():
     rng = np.random.default_rng(1)
     d0 = rng.choice([-1, 1], 300)
-    taps = [np.concatenate([[-1] * shift, d0[:300 - shift]]) for shift in range(4)]
+    taps = [delayed(d0, shift) for shift in range(4)]
     assert bitstream.tap_errors(taps) == 0
 
 
@@ -61,21 +89,6 @@ def test_a_tap_that_races_ahead_is_counted():
     d0 = rng.choice([-1, 1], 300)
     raced = [d0, d0, np.concatenate([[-1], d0[:-1]]), np.concatenate([[-1, -1], d0[:-2]])]
     assert bitstream.tap_errors(raced) > 100
-
-
-def test_sndr_of_a_sine_in_known_noise():
-    count, signal_bin, band = 8192, 17, 85
-    rng = np.random.default_rng(3)
-    amplitude, sigma = 0.5, 0.01
-    record = amplitude * np.sin(2 * np.pi * signal_bin * np.arange(count) / count) + rng.normal(0, sigma, count)
-    noise_bins = band - 3 + 1 - 7
-    expected = 10 * np.log10(amplitude ** 2 * count / (4 * sigma ** 2 * noise_bins))
-    assert bitstream.sndr_db(record, signal_bin, band) == pytest.approx(expected, abs=1.0)
-
-
-def test_sndr_refuses_a_band_beyond_the_record():
-    with pytest.raises(bitstream.MeasurementError):
-        bitstream.sndr_db(np.ones(128), 5, 100)
 
 
 def test_garbled_data_fails(tmp_path):
@@ -92,22 +105,99 @@ def test_missing_files_fail(tmp_path):
     assert bitstream.main(["bitstream.py", "nonsense", str(tmp_path)]) == 2
 
 
+def dctransfer_record(folder, bits, vin_fs, offset_pct, taps=None):
+    """A dc transfer record whose first integrator integrates vin_fs plus offset_pct against the feedback."""
+    edges = EDGE + PERIOD * np.arange(len(bits) + 1) / 2
+    time = np.union1d(np.arange(0, EDGE + PERIOD * (len(bits) + 1), 1e-9), EDGE + PERIOD * np.arange(2 * len(bits) + 2) / 2)
+    time = time[time <= edges[-1] + PERIOD * len(bits) / 2]
+    x1 = loop_state(time, bits, vin_fs + offset_pct / 100)
+    x2 = 0.2 * np.cos(time / 1e-7)
+    if taps is None:
+        taps = [square_record(delayed(bits, shift), time=time) for shift in range(4)]
+    waves = [square_record(bits, time=time), (time, 0.6 + x1 / 2), (time, 0.6 - x1 / 2),
+             (time, 0.6 + x2 / 2), (time, 0.6 - x2 / 2), *taps]
+    write_waves(folder, "dctransfer.txt", waves)
+    write_log(folder, {"vin_used": vin_fs, "vdd_used": 1.2, "first_edge": EDGE, "period": PERIOD})
+    return time
+
+
 def test_dctransfer_of_a_known_record(tmp_path):
     rng = np.random.default_rng(4)
-    bits = np.where(rng.random(290) < 0.7, 1, -1)
-    taps = [np.concatenate([[-1] * shift, bits[:290 - shift]]) for shift in range(4)]
-    time, level = square_record(bits)
-    states = [(time, 0.6 + 0.1 * np.sin(time / 1e-7)), (time, 0.6 - 0.1 * np.sin(time / 1e-7)),
-              (time, 0.6 + 0.2 * np.cos(time / 1e-7)), (time, 0.6 - 0.2 * np.cos(time / 1e-7))]
-    write_waves(tmp_path, "dctransfer.txt", [(time, level), *states, *(square_record(tap) for tap in taps)])
-    write_log(tmp_path, {"vin_used": 0.4, "vdd_used": 1.2, "first_edge": EDGE, "period": PERIOD})
+    bits = np.where(rng.random(290) < 0.8, 1, -1)
+    dctransfer_record(tmp_path, bits, 0.4, 0.37)
     figures = bitstream.dctransfer(tmp_path)
     expected = (np.mean(bits[32:288]) - 0.4) * 100
     assert figures["offset_pct"] == pytest.approx(expected)
     assert figures["error_pct"] == pytest.approx(abs(expected))
-    assert figures["x1_peak_v"] == pytest.approx(0.2, abs=0.002)
-    assert figures["x2_peak_v"] == pytest.approx(0.4, abs=0.002)
+    assert abs(expected) > 10
+    assert figures["offset_corrected_pct"] == pytest.approx(0.37, abs=1e-6)
+    assert figures["x2_peak_v"] == pytest.approx(0.2, abs=0.002)
     assert figures["tap_errors"] == 0
+
+
+@pytest.mark.parametrize("offset_pct", [-0.8, 0.0, 1.5])
+def test_corrected_offset_keeps_its_sign(tmp_path, offset_pct):
+    bits = np.where(np.random.default_rng(5).random(290) < 0.3, 1, -1)
+    dctransfer_record(tmp_path, bits, -0.4, offset_pct)
+    assert bitstream.dctransfer(tmp_path)["offset_corrected_pct"] == pytest.approx(offset_pct, abs=1e-6)
+
+
+def test_corrected_mean_of_an_idle_loop():
+    bits = np.tile([1, -1], 130)
+    assert bitstream.corrected_mean(bits[:259], 0.0, 0.0, PERIOD, 380e-9) == pytest.approx(0.0, abs=0.01)
+    # x1 falls by 0.1 V over 256 cycles: the input sat 0.1 V / (256 a1) above the feedback
+    shift = bitstream.corrected_mean(bits[:259], 0.05, -0.05, PERIOD, 380e-9)
+    assert shift == pytest.approx(0.1 * 380e-9 / (256 * PERIOD), rel=0.05)
+    with pytest.raises(bitstream.MeasurementError):
+        bitstream.corrected_mean(bits[:3], 0.0, 0.0, PERIOD, 380e-9)
+
+
+def test_integrator_time_constant_from_the_loop_values(tmp_path):
+    assert bitstream.integrator_time_constant() == pytest.approx(380e-9, rel=0.01)
+    (tmp_path / "loop.spice").write_text(".param rin = 16000\n.param c1 = lots\n")
+    with pytest.raises(bitstream.MeasurementError):
+        bitstream.integrator_time_constant(tmp_path / "loop.spice")
+    (tmp_path / "loop.spice").write_text(".param rin = 16000\n")
+    with pytest.raises(bitstream.MeasurementError):
+        bitstream.integrator_time_constant(tmp_path / "loop.spice")
+
+
+def test_a_tap_late_into_the_pulse_is_counted(tmp_path):
+    bits = np.where(np.random.default_rng(6).random(290) < 0.5, 1, -1)
+    time = dctransfer_record(tmp_path, bits, 0.0, 0.0)
+    taps = [square_record(delayed(bits, shift), time=time, delay=0.6 * PERIOD if shift == 2 else 0.5e-9)
+            for shift in range(4)]
+    dctransfer_record(tmp_path, bits, 0.0, 0.0, taps=taps)
+    # d2 shows last cycle's value before the pulse, against d1 behind it and d3 ahead of it
+    changes = np.count_nonzero(np.diff(delayed(bits, 2)[:288]) != 0)
+    assert bitstream.dctransfer(tmp_path)["tap_errors"] == pytest.approx(2 * changes, abs=2)
+
+
+def test_a_tap_that_drops_inside_the_pulse_is_counted(tmp_path):
+    bits = np.ones(290, dtype=int)
+    time = dctransfer_record(tmp_path, bits, 0.0, 0.0)
+    taps = [square_record(delayed(bits, shift), time=time) for shift in range(4)]
+    phase = (time - EDGE) / PERIOD
+    for cycle in (100, 150, 200):
+        inside = (phase > cycle + 0.6) & (phase < cycle + 0.9)
+        taps[3][1][inside] = 0.0
+    dctransfer_record(tmp_path, bits, 0.0, 0.0, taps=taps)
+    assert bitstream.dctransfer(tmp_path)["tap_errors"] == 3
+
+
+def test_modulator_of_a_known_record(tmp_path):
+    count, signal_bin = 2048, 11
+    rng = np.random.default_rng(7)
+    level = 0.5 * np.sin(2 * np.pi * signal_bin * np.arange(count) / count)
+    bits = np.where(level + rng.normal(0, 0.3, count) > 0, 1, -1)
+    write_waves(tmp_path, "modulator.txt", [square_record(bits)])
+    log = {"vdd_used": 1.2, "first_edge": EDGE, "period": PERIOD, "record_used": count, "signal_bin_used": signal_bin}
+    write_log(tmp_path, log)
+    assert bitstream.modulator(tmp_path)["sndr_db"] == pytest.approx(spectrum.sndr_db(bits, signal_bin))
+    assert list(np.loadtxt(tmp_path / "bits.txt")) == list(bits)
+
+    write_log(tmp_path, {**log, "signal_bin_used": 5})
+    assert bitstream.main(["bitstream.py", "modulator", str(tmp_path)]) == 1
 
 
 @pytest.mark.parametrize("late", ["x1", "x2"])

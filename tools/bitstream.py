@@ -7,9 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spectrum import MeasurementError, sndr_db  # noqa: E402
 
-class MeasurementError(Exception):
-    pass
+LOOP_VALUES = Path(__file__).resolve().parents[1] / "spice" / "loop.spice"
+FULL_SCALE = 1.0
+FIR = np.full(4, 0.25)
 
 
 def read_columns(path, names):
@@ -42,15 +45,19 @@ def read_parameters(log_path, names):
     return found
 
 
-def sample_bits(time, value, first_edge, period, count, threshold):
-    """One bit a clock cycle, +1 or -1, taken half a period after each rising edge."""
-    instants = first_edge + period * (np.arange(count) + 0.5)
+def sample(time, value, first_edge, period, count, phase=0.5):
+    """The value at a fraction phase of each of count clock periods after first_edge."""
+    instants = first_edge + period * (np.arange(count) + phase)
     if time.size < 2 or np.any(np.diff(time) < 0):
         raise MeasurementError("the time axis is not increasing")
     if instants[0] < time[0] or instants[-1] > time[-1]:
         raise MeasurementError("the record is shorter than the cycles asked for")
-    level = np.interp(instants, time, value)
-    return np.where(level > threshold, 1, -1)
+    return np.interp(instants, time, value)
+
+
+def sample_bits(time, value, first_edge, period, count, threshold, phase=0.5):
+    """One bit a clock cycle, +1 or -1, by default half a period after each rising edge."""
+    return np.where(sample(time, value, first_edge, period, count, phase) > threshold, 1, -1)
 
 
 def dc_error(bits, vin_fs):
@@ -61,27 +68,44 @@ def dc_error(bits, vin_fs):
     return abs(signed), signed
 
 
+def integrator_time_constant(path=LOOP_VALUES):
+    """rin C1 of the first integrator from the loop values, in seconds."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\.param\s+(\w+)\s*=\s*(\S+)", line)
+        if match:
+            values[match.group(1)] = match.group(2)
+    try:
+        product = float(values["rin"]) * float(values["c1"])
+    except (KeyError, ValueError):
+        raise MeasurementError(f"{path} does not give rin and c1") from None
+    if not math.isfinite(product) or product <= 0:
+        raise MeasurementError(f"{path} gives rin c1 = {product}")
+    return product
+
+
+def corrected_mean(bits, x1_start, x1_end, period, time_constant, fir=FIR):
+    """Feedback mean over the window, corrected by the charge left on C1, in units of full scale.
+
+    bits holds the len(fir) - 1 decisions before the window, then one a cycle of the window;
+    x1 = x1p - x1n is taken a quarter period after the rising edges that open and close the window,
+    while every DAC is idle. The integrator inverts, so x1 falls by (vin - feedback) N Ts / (rin C1).
+    """
+    taps = len(fir)
+    cycles = bits.size - (taps - 1)
+    if cycles < 1:
+        raise MeasurementError("no cycles in the window")
+    feedback = np.convolve(bits, fir, mode="valid")
+    state = time_constant / (cycles * period) * (x1_end - x1_start) / FULL_SCALE
+    return float(np.mean(feedback)) - state
+
+
 def tap_errors(taps):
     """Cycles where tap i+1 is not the previous cycle's tap i."""
     errors = 0
     for earlier, later in zip(taps[:-1], taps[1:]):
         errors += int(np.count_nonzero(later[1:] != earlier[:-1]))
     return errors
-
-
-def sndr_db(bits, signal_bin, band_bins, spread=3):
-    """SNDR of a coherent sine with a Blackman window, from bin 1 to the band edge."""
-    bits = np.asarray(bits, dtype=float)
-    if bits.size < 64 or not 0 < signal_bin < band_bins < bits.size // 2:
-        raise MeasurementError("the record, the signal bin and the band do not fit together")
-    window = np.blackman(bits.size)
-    power = np.abs(np.fft.rfft((bits - bits.mean()) * window)) ** 2
-    signal_range = range(max(1, signal_bin - spread), signal_bin + spread + 1)
-    signal = sum(power[k] for k in signal_range)
-    noise = sum(power[k] for k in range(spread, band_bins + 1) if k not in signal_range)
-    if signal <= 0 or noise <= 0:
-        raise MeasurementError("no signal or no noise in the band")
-    return 10 * math.log10(signal / noise)
 
 
 def dctransfer(folder):
@@ -91,15 +115,31 @@ def dctransfer(folder):
     threshold = given["vdd_used"] / 2
     settle = 32
     start = given["first_edge"] + settle * given["period"]
-    bits = sample_bits(*waves["bs"], start, given["period"], 256, threshold)
+    window = 256
+    bits = sample_bits(*waves["bs"], start, given["period"], window, threshold)
     error, signed = dc_error(bits, given["vin_used"])
-    taps = [sample_bits(*waves[name], given["first_edge"], given["period"], settle + 256, threshold) for name in names[5:]]
+
+    # the window's feedback holds the fir's tail of the three decisions before it
+    history = sample_bits(*waves["bs"], start - (FIR.size - 1) * given["period"], given["period"],
+                          window + FIR.size - 1, threshold)
+    x1_edges = [sample(time, value, start + given["period"] / 4, given["period"] * window, 2, phase=0)
+                for time, value in (waves["x1p"], waves["x1n"])]
+    x1_start, x1_end = x1_edges[0] - x1_edges[1]
+    corrected = corrected_mean(history, x1_start, x1_end, given["period"], integrator_time_constant())
+
+    # taps before the dac pulse and inside it
+    errors = 0
+    for phase in (0.25, 0.75):
+        taps = [sample_bits(*waves[name], given["first_edge"], given["period"], settle + window, threshold, phase)
+                for name in names[5:]]
+        errors += tap_errors(taps)
+
     time = waves["x1p"][0]
     after = time >= given["first_edge"]
     x1 = np.abs(waves["x1p"][1] - waves["x1n"][1])[after]
     x2 = np.abs(waves["x2p"][1] - waves["x2n"][1])[after]
-    return {"error_pct": error, "offset_pct": signed, "x1_peak_v": float(x1.max()), "x2_peak_v": float(x2.max()),
-            "tap_errors": tap_errors(taps)}
+    return {"error_pct": error, "offset_pct": signed, "offset_corrected_pct": (corrected - given["vin_used"]) * 100,
+            "x1_peak_v": float(x1.max()), "x2_peak_v": float(x2.max()), "tap_errors": errors}
 
 
 def modulator(folder):
@@ -107,8 +147,7 @@ def modulator(folder):
     given = read_parameters(Path(folder) / "run.log", ["vdd_used", "first_edge", "period", "record_used", "signal_bin_used"])
     count = int(given["record_used"])
     bits = sample_bits(*waves["bs"], given["first_edge"], given["period"], count, given["vdd_used"] / 2)
-    band = count // 96
-    figures = {"sndr_db": sndr_db(bits, int(given["signal_bin_used"]), band)}
+    figures = {"sndr_db": sndr_db(bits, int(given["signal_bin_used"]))}
     np.savetxt(Path(folder) / "bits.txt", bits, fmt="%d")
     return figures
 

@@ -49,7 +49,7 @@ def first_integrator(name, code):
         f"rsource_{name}_p in1p_s {name}_inp 50",
         f"rsource_{name}_n in1n_s {name}_inn 50",
         f"xcore_{name} vss {name}_inp {name}_inn {name}_sp {name}_sn {taps} dac_core",
-        f"x_{name} vdd vss {name}_ib {name}_vcm {name}_sp {name}_sn {name}_xp {name}_xn rst rstb {trim_pins(name)} integ1",
+        f"x_{name} vdd vss {name}_ib {name}_vcm {name}_sp {name}_sn {name}_xp {name}_xn rstb {trim_pins(name)} integ1",
         f"xr12p_{name} {name}_xp {name}_lp vss rppd w=1u l={{r12_l}} b=0 m=1",
         f"xr12n_{name} {name}_xn {name}_ln vss rppd w=1u l={{r12_l}} b=0 m=1",
         f"xload_{name} vdd vss {name}_ibload {name}_vcm {name}_lp {name}_ln {name}_lxp {name}_lxn vdd vss "
@@ -76,7 +76,7 @@ def second_integrator(name, code):
         f"xr12p_{name} {name}_inp {name}_sp vss rppd w=1u l={{r12_l}} b=0 m=1",
         f"xr12n_{name} {name}_inn {name}_sn vss rppd w=1u l={{r12_l}} b=0 m=1",
         *comp,
-        f"x_{name} vdd vss {name}_ib {name}_vcm {name}_sp {name}_sn {name}_xp {name}_xn rst rstb {trim_pins(name)} integ2",
+        f"x_{name} vdd vss {name}_ib {name}_vcm {name}_sp {name}_sn {name}_xp {name}_xn rstb {trim_pins(name)} integ2",
         f"cload_{name} {name}_xp {name}_xn 30f",
         *trim_sources(name, code),
     ]

@@ -11,9 +11,9 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bitstream  # noqa: E402
+import spectrum  # noqa: E402
 
 SAMPLE_RATE = 24e6
-SIGNAL_BIN = 5
 
 
 def main(argv):
@@ -24,16 +24,20 @@ def main(argv):
     if not found:
         print(f"spectrum_plot: no bits.txt under {argv[1]}", file=sys.stderr)
         return 1
-    bits = np.loadtxt(found[0])
-    band = bits.size // 96
-    sndr = bitstream.sndr_db(bits, SIGNAL_BIN, band)
-    window = np.blackman(bits.size)
-    spectrum = np.abs(np.fft.rfft((bits - bits.mean()) * window)) ** 2
+    try:
+        bits = np.loadtxt(found[0], ndmin=1)
+        signal_bin = int(bitstream.read_parameters(found[0].parent / "run.log", ["signal_bin_used"])["signal_bin_used"])
+        sndr = spectrum.sndr_db(bits, signal_bin)
+    except (ValueError, OSError) as error:
+        print(f"spectrum_plot: {error}", file=sys.stderr)
+        return 1
+    window = spectrum.window(bits.size)
+    power = np.abs(np.fft.rfft((bits - bits.mean()) * window)) ** 2
     full_scale = (bits.size * window.mean() / 2) ** 2
-    frequency = np.arange(spectrum.size) * SAMPLE_RATE / bits.size
+    frequency = np.arange(power.size) * SAMPLE_RATE / bits.size
 
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.semilogx(frequency[1:], 10 * np.log10(spectrum[1:] / full_scale + 1e-30), linewidth=0.7)
+    axes.semilogx(frequency[1:], 10 * np.log10(power[1:] / full_scale + 1e-30), linewidth=0.7)
     axes.axvline(250e3, color="grey", linestyle="--", linewidth=0.7)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("dBFS")

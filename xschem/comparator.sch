@@ -11,6 +11,7 @@ C {ipin.sym} -400 -280 0 0 {name=p4 lab=inp}
 C {ipin.sym} -400 -240 0 0 {name=p5 lab=inn}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=q}
 C {opin.sym} -400 -160 0 0 {name=p7 lab=qb}
+C {ipin.sym} -400 -120 0 0 {name=p200 lab=rst}
 T {junction areas are left at 0 so the kit's pre_layout subcircuits compute them} -400 -80 0 0 0.25 0.25 {}
 T {strongarm stage} 0 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MPRL
@@ -286,3 +287,16 @@ C {sg13g2_pr/cap_cpara.sym} 1500 450 0 0 {name=CWQB model=cparasitic C=10f spice
 C {lab_pin.sym} 1500 420 2 1 {name=p94 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1500 480 2 1 {name=p95 sig_type=std_logic lab=vss}
 T {10f: same length as q to keep the latch symmetric} 1530 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MQR
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 170 2 1 {name=p201 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1180 200 0 0 {name=p202 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1220 230 2 1 {name=p203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 200 2 1 {name=p204 sig_type=std_logic lab=vss}
+T {clears q in reset so the latch has one dc state; overrides MQP1 when a decision lands during reset} 1260 190 0 0 0.2 0.2 {}

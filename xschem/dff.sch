@@ -10,7 +10,6 @@ C {ipin.sym} -400 -520 0 0 {name=p3 lab=ck}
 C {ipin.sym} -400 -480 0 0 {name=p4 lab=d}
 C {ipin.sym} -400 -440 0 0 {name=p5 lab=rstb}
 C {opin.sym} -400 -400 0 0 {name=p6 lab=q}
-C {opin.sym} -400 -360 0 0 {name=p7 lab=qb}
 T {junction areas are left at 0 so the kit's pre_layout subcircuits compute them} -400 -800 0 0 0.25 0.25 {}
 T {master passes while ck is low, slave while ck is high; rstb low forces m2 and s3 high, so q is 0 at either clock level} -400 -760 0 0 0.25 0.25 {}
 T {local clock} 0 -600 0 0 0.3 0.3 {}
@@ -226,7 +225,7 @@ C {lab_pin.sym} 20 1170 2 1 {name=l72 sig_type=std_logic lab=s2}
 C {lab_pin.sym} -20 1140 0 0 {name=l73 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 20 1110 2 1 {name=l74 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1140 2 1 {name=l75 sig_type=std_logic lab=vdd}
-T {slave forward inverter, drives keeper and qb} 90 1130 0 0 0.2 0.2 {}
+T {slave forward inverter, drives the keeper} 90 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1140 0 0 {name=MNS
 l=0.13u
 w=0.3u
@@ -345,29 +344,3 @@ C {lab_pin.sym} 540 1990 0 0 {name=l109 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 580 2020 2 1 {name=l110 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 1990 2 1 {name=l111 sig_type=std_logic lab=vss}
 T {q pull-down} 650 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2160 0 0 {name=MPQB
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 2190 2 1 {name=l112 sig_type=std_logic lab=qb}
-C {lab_pin.sym} -20 2160 0 0 {name=l113 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 20 2130 2 1 {name=l114 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 2160 2 1 {name=l115 sig_type=std_logic lab=vdd}
-T {qb, light load} 90 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 2160 0 0 {name=MNQB
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 580 2130 2 1 {name=l116 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 540 2160 0 0 {name=l117 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 580 2190 2 1 {name=l118 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 2160 2 1 {name=l119 sig_type=std_logic lab=vss}
-T {qb pull-down} 650 2150 0 0 0.2 0.2 {}

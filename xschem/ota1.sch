@@ -69,7 +69,7 @@ T {pmos bias diode, 22 uA, same l and finger as the loads} 2190 -620 0 0 0.2 0.2
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MPC
 l=6u
 w=15u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -78,7 +78,7 @@ C {lab_pin.sym} 20 -370 2 1 {name=l25 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 20 -430 2 1 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -400 0 0 {name=l27 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 -400 2 1 {name=l28 sig_type=std_logic lab=vdd}
-T {11 uA into the cascode bias diode} 90 -420 0 0 0.2 0.2 {}
+T {11 uA into the cascode bias diode; two fingers fit the 10 um load rows} 90 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -400 0 0 {name=MCD
 l=2u
 w=2u
@@ -212,14 +212,14 @@ C {lab_pin.sym} 1400 480 2 1 {name=l66 sig_type=std_logic lab=zp}
 T {400 ohm nulling resistor; its zero sits near the second pole for 60 degrees at fast_hot} 1460 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 450 0 0 {name=CCP
 model=cap_cmim
-w=42e-6
-l=42e-6
-m=1
+w=21e-6
+l=21e-6
+m=4
 spiceprefix=X
 }
 C {lab_pin.sym} 2100 420 2 1 {name=l67 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 2100 480 2 1 {name=l68 sig_type=std_logic lab=outp}
-T {Miller capacitor, 2.65 pF, 100 MHz in the integrator loop at fast_hot} 2160 430 0 0 0.2 0.2 {}
+T {Miller capacitor, 2.65 pF, 100 MHz in the integrator loop at fast_hot; four 21 um squares, since the generator stops at 30 um} 2160 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 650 0 0 {name=M5N
 l=0.3u
 w=200u
@@ -260,14 +260,14 @@ C {lab_pin.sym} 1400 680 2 1 {name=l78 sig_type=std_logic lab=zn}
 T {400 ohm nulling resistor; its zero sits near the second pole for 60 degrees at fast_hot} 1460 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 650 0 0 {name=CCN
 model=cap_cmim
-w=42e-6
-l=42e-6
-m=1
+w=21e-6
+l=21e-6
+m=4
 spiceprefix=X
 }
 C {lab_pin.sym} 2100 620 2 1 {name=l79 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 2100 680 2 1 {name=l80 sig_type=std_logic lab=outn}
-T {Miller capacitor, 2.65 pF, 100 MHz in the integrator loop at fast_hot} 2160 630 0 0 0.2 0.2 {}
+T {Miller capacitor, 2.65 pF, 100 MHz in the integrator loop at fast_hot; four 21 um squares, since the generator stops at 30 um} 2160 630 0 0 0.2 0.2 {}
 T {common-mode feedback} 0 820 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 950 0 0 {name=RSP
 w=1e-6
@@ -329,7 +329,7 @@ T {40 uA tail of the common-mode amplifier} 1490 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 950 0 0 {name=MC1
 l=1u
 w=20u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -338,11 +338,11 @@ C {lab_pin.sym} 2120 920 2 1 {name=l93 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 2120 980 2 1 {name=l94 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} 2080 950 0 0 {name=l95 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 2120 950 2 1 {name=l96 sig_type=std_logic lab=vss}
-T {common-mode pair in weak inversion for gain} 2190 930 0 0 0.2 0.2 {}
+T {common-mode pair in weak inversion for gain; two fingers fit the 10 um rows} 2190 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1150 0 0 {name=MC2
 l=1u
 w=20u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -391,40 +391,3 @@ C {lab_pin.sym} 1420 1370 2 1 {name=l110 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 1400 0 0 {name=l111 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1420 1400 2 1 {name=l112 sig_type=std_logic lab=vdd}
 T {common-mode control into the tail, so its noise stays common mode; l=1u keeps the cmc node fast} 1490 1380 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 1560 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1700 0 0 {name=CW_O1P model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1670 2 1 {name=l113 sig_type=std_logic lab=o1p}
-C {lab_pin.sym} 0 1730 2 1 {name=l114 sig_type=std_logic lab=vss}
-T {first-stage output, 10 fF} 60 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 350 1700 0 0 {name=CW_O1N model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 350 1670 2 1 {name=l115 sig_type=std_logic lab=o1n}
-C {lab_pin.sym} 350 1730 2 1 {name=l116 sig_type=std_logic lab=vss}
-T {first-stage output, 10 fF} 410 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 1700 0 0 {name=CW_OUTP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 700 1670 2 1 {name=l117 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 700 1730 2 1 {name=l118 sig_type=std_logic lab=vss}
-T {output to the capacitor array, 20 fF} 760 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1050 1700 0 0 {name=CW_OUTN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1050 1670 2 1 {name=l119 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1050 1730 2 1 {name=l120 sig_type=std_logic lab=vss}
-T {output to the capacitor array, 20 fF} 1110 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1700 0 0 {name=CW_AP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 1670 2 1 {name=l121 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 1400 1730 2 1 {name=l122 sig_type=std_logic lab=vss}
-T {input drain, 5 fF} 1460 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1750 1700 0 0 {name=CW_AN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1750 1670 2 1 {name=l123 sig_type=std_logic lab=an}
-C {lab_pin.sym} 1750 1730 2 1 {name=l124 sig_type=std_logic lab=vss}
-T {input drain, 5 fF} 1810 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1700 0 0 {name=CW_TAIL model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2100 1670 2 1 {name=l125 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2100 1730 2 1 {name=l126 sig_type=std_logic lab=vss}
-T {tail across the pair, 10 fF} 2160 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2450 1700 0 0 {name=CW_SENSE model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2450 1670 2 1 {name=l127 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 2450 1730 2 1 {name=l128 sig_type=std_logic lab=vss}
-T {sense node, 5 fF} 2510 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 1700 0 0 {name=CW_CMC model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2800 1670 2 1 {name=l129 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 2800 1730 2 1 {name=l130 sig_type=std_logic lab=vss}
-T {common-mode control, 5 fF} 2860 1680 0 0 0.2 0.2 {}
