@@ -4,8 +4,9 @@ PYTHON_EXE ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := build/layout/dac_core.gds build/layout/ota1.gds
+EXTRACTED := build/extracted_own/dac_core.spice build/extracted_own/ota1.spice
 
-.PHONY: all deps netlist layout trim test modulator signoff stress crossings
+.PHONY: all deps netlist layout extracted trim test modulator signoff stress crossings
 all: netlist layout
 
 deps: build/.deps
@@ -28,7 +29,9 @@ build/cells.spice: $(NETLISTS)
 	cat $^ > $@
 
 # magic writes its rppd without EXTBlock, which is added to the GDS afterwards
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(EXTRACTED)
+
+extracted: $(EXTRACTED)
 
 build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p $(@D)
@@ -37,13 +40,21 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
+# magic writes every finger apart; extract_netlist.py merges them by schematic device
+build/extracted_own/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract.tcl layout/extract_netlist.py
+	@mkdir -p $(@D)/$*
+	rm -f $@ $(@D)/$*/magic.spice
+	EXTRACT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(@D)/$*.log 2>&1
+	@test -s $(@D)/$*/magic.spice || { tail -20 $(@D)/$*.log; exit 1; }
+	$(PYTHON_EXE) layout/extract_netlist.py $(@D)/$*/magic.spice build/xschem/$*.spice $@
+
 doc/%_layout.png: build/layout/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 trim: build/cells.spice deps
 	python3 tools/rc_trim.py --write build/trim --netlist build/cells.spice
 
-test: deps
+test: deps netlist
 	python3 -m pytest -q tests design
 
 modulator: netlist layout deps
@@ -52,3 +63,32 @@ modulator: netlist layout deps
 
 signoff: netlist layout deps
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config -j $$(nproc) || exit 1; done
+
+# twenty whole-circuit runs at tt and slow_cold over the input range, half of them with mismatch, outside CI;
+# the table records every stop and every operating-point fallback
+JOBS ?= $(shell nproc)
+STRESS_TT := -0.8,-0.44,-0.08,0.28,0.64
+STRESS_SLOW := -0.62,-0.26,0.1,0.46,0.8
+
+stress: netlist layout deps
+	rm -rf build/stress
+	-signoff sim signoff/sibstream.toml dctransfer --corner tt --at vin_fs=$(STRESS_TT) --samples 1 -j $(JOBS) --out build/stress/tt
+	-signoff sim signoff/sibstream.toml dctransfer --corner slow_cold --at vin_fs=$(STRESS_SLOW) --samples 1 -j $(JOBS) --out build/stress/slow_cold
+	python3 tools/sweep_report.py build/stress "Stress runs" error_pct offset_corrected_pct x1_peak_v x2_peak_v tap_errors op_method > build/stress/table.rst; \
+	  status=$$?; cp build/stress/table.rst doc/stress_table.rst; exit $$status
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSS_CORNERS := ss_bcs_cold ff_low_hot ff_wcs_hot ss_wcs_hot
+CROSS_BENCHES := ota1_loop ota2_loop cmfb_loop ota_swing noise comparator dac_taps tap_sign rc
+
+crossings: netlist layout deps
+	rm -rf build/crossings
+	for corner in $(CROSS_CORNERS); do \
+	  for bench in $(CROSS_BENCHES); do echo "$$bench --corner $$corner --out build/crossings/$$bench-$$corner"; done; \
+	  echo "dctransfer --corner $$corner --at vin_fs=0.8 --samples 0 --out build/crossings/dctransfer-$$corner"; \
+	done > build/crossings.list
+	echo "dctransfer --corner slow_cold_cm055 --at vin_fs=0.8 --samples 0 --out build/crossings/dctransfer-slow_cold_cm055" >> build/crossings.list
+	-xargs -P $(JOBS) -L 1 signoff sim sweeps/crossings.toml < build/crossings.list
+	python3 tools/sweep_report.py build/crossings "Crossing runs" gain_db pm_deg pm1_deg pm2_deg cm1_shift_mv cm2_shift_mv \
+	  x1_range_v x2_range_v inband_uv hold_margin_ps sign_errors error_pct error_pct_max x1_peak_v x2_peak_v op_method \
+	  > build/crossings/table.rst; status=$$?; cp build/crossings/table.rst doc/crossings_table.rst; exit $$status

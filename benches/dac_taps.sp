@@ -76,7 +76,6 @@ xfir vdd vss ck ckb rstb d0 d1 d2 d3 vrefp vrefn t0p t0n t1p t1n t2p t2n t3p t3n
 xcomp vss t0p t0n t1p t1n t2p t2n t3p t3n s2p s2n comp_dac
 
 * other loads on d0 and the clock spine
-xbs d0 bsb vdd vss inv
 xwd0 d0 vss cparasitic c=10f
 xwck ck vss cparasitic c=30f
 xwckb ckb vss cparasitic c=30f
@@ -88,9 +87,9 @@ vcmp_n cmp_ns 0 pulse(0.85 0.35 {t0+10n} {tr} {tr} {ts-tr} {2*ts})
 rcmp_p cmp_ps cmp_p 1k
 rcmp_n cmp_ns cmp_n 1k
 xcmp vdd vss ck cmp_p cmp_n dref drefb rst comparator
-xcmp_ff vdd vss ck dref rstb dref1 dff
+xcmp_ff vdd vss ck dref dref1 dff
 xcmp_l1 dref dref_l1 vdd vss inv
-xcmp_l2 dref dref_l2 vdd vss inv
+xcmp_l2 drefb bs_l vdd vss inv
 xcmp_w dref vss cparasitic c=10f
 
 * virtual grounds held at the common mode; the input resistors carry no current

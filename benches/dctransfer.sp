@@ -1,7 +1,7 @@
 sibstream dc transfer, 32 cycles after reset then 256
 .param trim_set=0
 .include fixture.spice
-.tran 2n {t_release+290*ts}
+.tran 4n {t_release+290*ts}
 .meas tran vin_used param='vin_fs'
 .meas tran vdd_used param='vdd'
 .meas tran first_edge param='4.5*ts+50p'

@@ -1,7 +1,7 @@
 * sibstream with its bench sources
 
 .param ts=41.6667n
-.param t_release={4*ts+3n}
+.param t_release={4*ts+3n} vin_cm=0.6
 
 * supply, references with their decoupling, and bias
 vsupply vdd 0 {vdd}
@@ -15,8 +15,8 @@ crefn vrefn 0 100p
 vbias_supply vbias_s 0 {vdd}
 ibias_src vbias_s ibias 10u
 
-* clock, 100 ps edges through 50 ohm
-vclock clk_s 0 pulse(0 {vdd} {ts/2} 100p 100p {ts/2-100p} {ts})
+* clock, 200 ps edges through 50 ohm
+vclock clk_s 0 pulse(0 {vdd} {ts/2} 200p 200p {ts/2-200p} {ts})
 rclock clk_s clk 50
 
 * reset released between clock edges
@@ -24,9 +24,14 @@ vreset rst_s 0 pwl(0 0 {t_release} 0 {t_release+100p} {vdd})
 rreset rst_s rst_n 50
 
 * differential input through 50 ohm
-vinp inp_s 0 dc {0.6+vin_fs/2} sin({0.6+vin_fs/2} {amp_fs/2} {fin} {t_release})
-vinn inn_s 0 dc {0.6-vin_fs/2} sin({0.6-vin_fs/2} {-amp_fs/2} {fin} {t_release})
+vinp inp_s 0 dc {vin_cm+vin_fs/2} sin({vin_cm+vin_fs/2} {amp_fs/2} {fin} {t_release})
+vinn inn_s 0 dc {vin_cm-vin_fs/2} sin({vin_cm-vin_fs/2} {-amp_fs/2} {fin} {t_release})
 rinp inp_s inp 50
 rinn inn_s inn 50
 
 .include dut.spice
+.include reset_state.spice
+
+* trapezoidal steps at reltol 2e-3 and a 4 ns ceiling give the same dc transfer and spectrum as gear at 1e-3
+* and 2 ns for about half the iterations; itl1 lets source stepping finish at slow_cold
+.option method=trap reltol=2e-3 trtol=10 itl1=1000

@@ -1,6 +1,6 @@
 * reset state, the operating point's first guess
 * from zero, Newton lands where gmin and source stepping fail on the bias loops of both OTAs,
-* and the output latch holds either state; these values only start the solver
+* and the slaves of the tap flip-flops hold either state; these values only start the solver
 
 * the OTA bias nodes move by up to 0.16 V from tt to slow_cold, so their guess follows the supply
 .param slow={max(0, (1.2 - vdd)/0.12)}
@@ -18,3 +18,6 @@
 .nodeset v(xdut.xint1.xota.o1p)={0.71-0.19*slow} v(xdut.xint1.xota.o1n)={0.71-0.19*slow} v(xdut.xint1.xota.zp)={0.71-0.19*slow} v(xdut.xint1.xota.zn)={0.71-0.19*slow}
 .nodeset v(xdut.xint2.xota.o1p)={0.71-0.19*slow} v(xdut.xint2.xota.o1n)={0.71-0.19*slow} v(xdut.xint2.xota.zp)={0.71-0.19*slow} v(xdut.xint2.xota.zn)={0.71-0.19*slow}
 .nodeset v(xdut.xbias.pbias)={0.53-0.15*slow}
+.nodeset v(xdut.xfir.xff1.s1)={vdd} v(xdut.xfir.xff1.s2)=0 v(xdut.xfir.xff1.s3)={vdd}
+.nodeset v(xdut.xfir.xff2.s1)={vdd} v(xdut.xfir.xff2.s2)=0 v(xdut.xfir.xff2.s3)={vdd}
+.nodeset v(xdut.xfir.xff3.s1)={vdd} v(xdut.xfir.xff3.s2)=0 v(xdut.xfir.xff3.s3)={vdd}

@@ -31,8 +31,9 @@ rinp inp_s inp 50
 rinn inn_s inn 50
 
 .include dut.spice
+.option method=trap reltol=2e-3
 .param vin_fs=0.4
-.tran 2n {(record+1)*ts}
+.tran 4n {(record+1)*ts}
 .meas tran vin_used param='vin_fs'
 .meas tran vdd_used param='vdd'
 .meas tran first_edge param='0.5*ts+50p'

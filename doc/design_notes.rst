@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its symptom, its cause and the fix. Figures are from schematic runs at the corner named.
+Each entry is a failure met while designing, with its symptom, its cause and the fix. Figures are from schematic runs at the corner named unless an entry names the extracted netlists.
 
 OTA and integrators
 -------------------
@@ -52,7 +52,31 @@ Hold margin of 75 ps at slow_cold in the tap bench
    Symptom: the first flip-flop's hold margin came out at 75 ps. Cause: the bench's d0 source was fixed in time while the clock buffer is slower at slow_cold. Fix: the bench takes d0's delay from a comparator instance with d0's load.
 
 Taps cleared to a zero bit
-   Symptom: after reset the cleared flip-flops hold bit 0, which the DAC drives as -1 and not as zero feedback. In the normalised loop this takes x2 to 0.69 V differential at trimmed RC 0.96 from a cleared start (0.57 V for the k2 = 2 starting design), past the 0.5 V that the state scaling assumes. Status: open. The dc transfer runs at plus and minus 0.8 FS at every corner print the transistor peaks; a tap that stays shorted until it holds a real bit is the fix if they exceed the output range.
+   Symptom: after reset the taps hold bit 0, which the DAC drives as -1 and not as zero feedback. In the normalised loop this takes x2 to 0.69 V differential at trimmed RC 0.96 from a cleared start. Cause: a single-bit tap has no zero state. Status: measured instead of mended. The integrators' linear range is measured by the ota_swing bench (the output at which the loop gain of an integrator ramped from reset falls to 40 dB), at least 0.85 V at slow_cold, and rows x1_peak and x2_peak hold every dc transfer run's peaks below 0.8 V. In the transistor runs the release from reset takes x2 to about 0.5 V in its first 12 cycles. The larger peaks come later, see below.
+
+x2 swings to 0.96 V at plus and minus 0.8 FS at fast_hot
+   Symptom: with the first version of the new switch cell, dc transfer runs at plus and minus 0.8 FS at fast_hot took x2 to 0.87 to 0.96 V differential in 11 to 12 of 246 cycles, against a median cycle peak of 0.22 V and 0.53 V at tt, long after the release from reset. Cause: not traced; the excursions went away together with the 16 um shorting switches (see the stops at vrefp below). With 8 um shorts the same runs peak at 0.49 to 0.55 V (schematic of the other cells, extracted OTA1 and DAC core).
+
+Floating inner nodes of the DAC switch cell
+   Symptom: every whole-circuit operating point came from the transient fallback, inner nodes of the switch cell settled above vrefp or below vrefn, and one transient in four to eight stopped on a clock edge with trouble at vrefp. Cause: a data switch in series with a phase switch leaves the node between them without a DC path whenever both are off, two nodes a cell while the clock is high and all four in reset. Fix: each side of the cell is an inverter between vrefp and vrefn followed by a transmission gate, so every node is driven at all times. One enable for all four cells puts every pulse edge at the same instant.
+
+Operating point by gmin and source stepping only
+   Symptom: with the floating nodes gone, gmin stepping and source stepping still failed at every corner, and source stepping alone left the output latch at 0.59 V on both outputs. Cause: Newton started from zero lands where the bias loops of both OTAs have no nearby solution, and the SR latch has a metastable DC solution. Fix: the comparator clears its latch while rst is high (the flip-flops then empty in three clock edges of reset, so they lost their own clear), and the whole-circuit benches start the solver from the reset state with nodesets, the OTA bias nodes following the supply. At tt and fast_hot the operating point is now found by plain Newton; at slow_cold gmin stepping still fails and source stepping finishes once itl1 allows 1000 iterations. The post scripts print the method as op_method, and rows hold it below the transient fallback.
+
+Stops at vrefp on a clock edge, again
+   Symptom: with the new cell, dc transfer runs still stopped with "timestep too small" at vrefp on a rising clock edge: at cycle 124 at tt and cycle 210 at slow_cold (0.8 FS), at the first edge after reset at slow_cold (-0.8 FS), and in a gear run of the modulator at cycle 19. Each case stopped again when rerun. With the first cell, reltol of 3e-4, the KLU solver, a pivot tolerance of 0.1, rshunt of 1e12 ohm, itl4 of 100, other reference impedances and decoupling, and a clock without breakpoints had each only moved the stop. Tried with the new cell: gear instead of trapezoidal steps (passed one case, stopped another), the reference inverters' n-well on vdd instead of vrefp, 1 ohm and 1 pF at the reference, no compensation resistors, no short. Cause: the shorting switch closes while the transmission gates open, and at 16 um it carried milliamperes from vrefp through both gates to vrefn for a few tens of ps at every edge, in all four cells at once. Fix: shorting switches of 8 um. The stopping cases then ran through. The pulse comes out 0.1 to 0.3 ns longer than half a period, the charge of ap and an leaking into the summing nodes before the weaker short equalises them, a DAC gain of +0.5% at slow_cold that the dc transfer rows absorb. A short that closes only after the gates have opened would remove both the overlap and the long pulse, at the cost of a non-overlapping enable.
+
+Tap spread of 0.62% with 1 um units
+   Symptom: the drawn DAC core's tap spread row (max minus min of the four tap resistances over their mean, 8 mismatch samples) gave 0.34 to 0.62% against 0.2%. Cause: the kit's mismatch model gives a 1 um by 12.2 um rppd about 0.6% sigma. Fix: units of 4 um by 49.1 um, 0.050 to 0.135% on the extracted core. The core grows from 5,600 to 28,500 um^2.
+
+Common-mode loop of OTA2 at 31 degrees
+   Symptom: measured through a cut at the sense transistor's gate, OTA2's common-mode loop had 31 to 34 degrees at the three corners, where the earlier bench read 57 degrees. Cause: the 44 fF gate of the sense transistor, fed through the 200 kohm sense resistors, lags the loop near crossover; the earlier bench drove the sense node through 1 F and so left that load out. Fix: sense capacitors of 16 um (0.39 pF) across the sense resistors. OTA1's loop meets 45 degrees by a small margin and keeps its 8 um capacitors.
+
+OTA in resistive unity feedback latched at slow_cold
+   Symptom: a first linear-range bench with each OTA as a unity-gain inverting stage settled at slow_cold with both outputs near ground and the summing nodes at 0.3 V. Cause: the summing nodes follow the output common mode in that network, the input pair starves its tail and the first stage holds the output stage off, a second DC state. The integrators do not have it, because in reset their PMOS switches open as the outputs fall. Fix: the range bench ramps each integrator from reset with a DC input, as the circuit uses it.
+
+Extracted OTA1 and DAC core too costly to simulate
+   Symptom: a 44-cycle whole-circuit run at tt took 155 s with Magic's flat extractions of OTA1 and the DAC core, with 17,107 fill-in non-zeroes against 2,148 on the schematics. Cause: OTA1 was written finger by finger (298 transistors where the schematic has 22), and about 900 coupling capacitors tied the DAC core's nets together. Fix: the project's own extraction merges the fingers of each schematic device into one instance of its total width with the summed junction areas, lumps coupling capacitors below 1 fF (all of them in the DAC core) to vss at both ends, and leaves out the resistor bodies' capacitance, which the rppd model holds itself. The run then costs what the schematics cost, and the OTA1 phase margin moves by 0.1 to 0.5 degree.
 
 Loop design and benches
 -----------------------
@@ -61,10 +85,16 @@ State swing in the coefficient search
    Symptom: the first search drove x2 to 0.63 V at RC 0.96 for 1.4 dB more SNDR, and its final mean overshot to 9.17 normalised although every top candidate kept within the limit. Cause: no bound on the state swing, then a mean of feasible points that was not feasible itself. Fix: a penalty on x1 and x2 above 0.5 V at RC 0.96, 1.00 and 1.04, and a check of the final mean.
 
 Whole-circuit CPU time
-   Symptom: 2.3 s of CPU a clock cycle at tt, 254 accepted time points a cycle, in the first whole-circuit run. Cause: a 0.5 ns step ceiling and reltol of 1e-4. Fix: a 2 ns step ceiling and reltol of 1e-3, which gave the same bitstream mean over 256 cycles at 0.4 FS (0.156% FS error both ways) at 1.1 s a cycle. That is still twice the plan's 0.5 s budget.
+   Symptom: 2.3 s of CPU a clock cycle at tt, 254 accepted time points a cycle, in the first whole-circuit run. Cause: a 0.5 ns step ceiling and reltol of 1e-4. Fix: a 2 ns step ceiling and reltol of 1e-3, which gave the same bitstream mean over 256 cycles at 0.4 FS (0.156% FS error both ways) at 1.1 s a cycle.
 
-ngspice stops at a clock edge with trouble at vrefp
-   Symptom: about one whole-circuit transient in four at tt stops with "timestep too small" at node vrefp, always on a clock edge; no run at slow_cold or fast_hot has stopped so far. Tried without a cure: reltol of 3e-4 instead of 1e-3, the KLU solver, a pivot tolerance of 0.1, rshunt of 1e12 ohm, itl4 of 100, a 10 ohm, 1 ohm or 0.01 ohm reference source with 0, 1, 10 or 100 pF of decoupling, and a clock without breakpoints. Each change moved the stop to another cycle or removed it from the one case, so the cause is a near-singular point of the circuit, not a tolerance. Partial fix: the PMOS data switches of the DAC cell sit in an n-well of their own on vrefp instead of vdd. Four cases that stopped before (two of them over their full 290 cycles) then ran through. The cell also carries an estimated 3 fF of wire load on each inner node, and the benches decouple the references with 100 pF. Status: open. A 2048-cycle modulator run at tt with the new well still stopped at cycle 1918, so the well makes the stops rarer without removing them. The rows in which stops were seen (dc_transfer, dc_transfer_mismatch, tap_order and function_tt) stay open in the list of open items; the next step is a DAC cell without floating inner nodes.
+Simulation cost over the budget of 60,000
+   Symptom: the first cut cost 388 MOS devices times about 470 Newton iterations a clock cycle (20,867 iterations in a 44-cycle run at tt), three times the budget of 60,000. Attempts, each counted on the same 44-cycle run at tt and 0.4 FS:
+
+   1. Fewer devices (264): compensation resistors on the FIR switch nodes, one enable for all DAC cells, no qb inverters in the flip-flops, PMOS-only reset switches, one-transistor keepers. With gear at reltol 1e-3 and a 2 ns ceiling this took 22,200 iterations, 133,000 device iterations a cycle: the fill-in and point count did not move, since about 100 time points a cycle sit on the clock edges.
+   2. Trapezoidal steps at reltol 2e-3 with a 4 ns ceiling: 11,722 iterations (71,600 a cycle). The bitstream over 40 cycles came out bit for bit equal to gear at 1e-3 in one case and diverged after 9 cycles in another, as any change of step does in a modulator. The rows compare means and spectra, not bits.
+   3. trtol of 10, 200 ps bench clock edges, flip-flops without clear and one output inverter (257 devices): 10,317 iterations at tt (60,300 a cycle) and 9,094 at fast_hot (53,100).
+
+   Status: at tt the budget is missed by 0.5% after three attempts. Further savings need design work: a non-overlapping enable would allow fewer, faster edges, and the flip-flops could take their clock complement from the clock buffer.
 
 Trim search read the RC products slow
    Symptom: the rc bench chose code 3 at tt and 27 C, and then measured integrator 2 at 6% below nominal, although the search had seen it 2.6% below. Cause: the search fed the eight copies of each integrator from one 50 ohm source resistor, whose drop made them read 2.4% (integrator 1) and 4% (integrator 2) slow; the run at the corner had one copy. Fix: every copy has a source resistor of its own.

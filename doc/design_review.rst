@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who saw only the specification and the plan, and a second reading added cases S1 to S3. Each case below was worked through by hand or with a behavioural loop. The last column says whether the covering test or run has been made on the circuit.
+The plan was reviewed before design by reviewers who saw only the specification and the plan, and a second reading added cases S1 to S3. Each of those cases was worked through by hand or with a behavioural loop. Cases F1 to F6 come from a review of the first transistor-level cut, read from its netlists and from the logs of a full sign-off run. The last column says whether the covering test or run has been made on the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +103,40 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - C2 of 8 pF, so r12 is 9.5 kohm, and the noise bench runs .noise from the input to x2 through both integrators and refers it to the input.
      - noise row
      - yes, every corner
+   * - F1
+     - The DAC switch cell put a data switch and a phase switch in series, so up to eight inner nodes of about 60 fF had no DC path. Every whole-circuit operating point came from the transient fallback, inner nodes settled above vrefp, and one transient in four to eight stopped at a clock edge with trouble at vrefp.
+     - blocker
+     - Each side of the cell is an inverter between vrefp and vrefn followed by a transmission gate on one enable shared by all cells. The comparator's latch is cleared in reset, and the benches start the solver from the reset state (nodesets).
+     - rows operating_point, operating_point_modulator and operating_point_supply; make stress
+     - see the design notes for the runs
+   * - F2
+     - The whole circuit cost 388 MOS devices times about 470 Newton iterations a clock cycle, three times the plan's budget of 60,000, and CI took 52 to 76 minutes.
+     - serious
+     - Fewer devices (compensation resistors on the FIR switch nodes, one enable, flip-flops without clear or qb, PMOS-only reset switches, one-device keepers, one output inverter) and trapezoidal integration with a 4 ns step ceiling.
+     - cost figures in the README
+     - see the README
+   * - F3
+     - The SNDR post script counted noise only from bin 9 to bin 21 of the 21 in-band bins and read the ideal loop about 2 dB high.
+     - serious
+     - One measurement for the loop design script and the benches, over the whole band, with the bins under the signal and at DC restored from their neighbours; the signal sits at bin 11.
+     - tests/test_spectrum.py with second-order shaped noise; function_tt
+     - yes
+   * - F4
+     - A 256-cycle mean moves in steps of 0.78% FS and the change of x1 over the window adds about 1% FS, so offsets cannot be read from the rows.
+     - minor
+     - The dctransfer post script prints an offset corrected by the change of x1 and by the FIR's tail at both ends of the window.
+     - tests/test_bitstream.py; offsets in the README
+     - yes
+   * - F5
+     - tap_order sampled the taps before the DAC pulse only, so a tap that changed inside the pulse passed.
+     - minor
+     - Each tap is sampled a quarter and three quarters of a period after the rising edge.
+     - tests/test_bitstream.py; tap_order
+     - yes
+   * - F6
+     - The common-mode loop bench drove the sense node through 1 F, so the sense gate's load was missing and a sense resistor tied to one output moved no row.
+     - serious
+     - The loops are cut at the gate of the sense transistor with Tian's injections on bench copies of the OTAs. The cut showed 31 to 34 degrees in OTA2, mended with 16 um sense capacitors. The output common-mode shift under a 0.5 V differential swing is a row of its own.
+     - cmfb1_phase_margin, cmfb2_phase_margin, cmfb1_cm_shift, cmfb2_cm_shift; planted fault cmfb_sense_one_side
+     - yes, every corner
+

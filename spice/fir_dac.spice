@@ -2,10 +2,10 @@
 
 .subckt fir_dac vdd vss ck ckb rstb d0 d1 d2 d3 vrefp vrefn t0p t0n t1p t1n t2p t2n t3p t3n
 
-* tap delay line, cleared in reset
-xff1 vdd vss ck d0 rstb d1 dff
-xff2 vdd vss ck d1 rstb d2 dff
-xff3 vdd vss ck d2 rstb d3 dff
+* tap delay line; it empties in three clock edges of reset, since d0 is held at 0
+xff1 vdd vss ck d0 d1 dff
+xff2 vdd vss ck d1 d2 dff
+xff3 vdd vss ck d2 d3 dff
 
 * one enable for every pair, active while the clock is low
 xenable vdd vss ckb rstb en enb dac_enable

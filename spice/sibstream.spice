@@ -39,15 +39,14 @@ xrgn x2n s1p vss rppd w=1u l={rg_l} b=0 m=1 $ places the ntf zeros near fb/sqrt(
 
 * quantiser and output
 xquant vdd vss ck x2p x2n d0 d0b rst comparator
-xout1 d0 bsb vdd vss inv
-xout2 bsb bs vdd vss inv
+xout d0b bs vdd vss inv
 
 * wire loads between the blocks
 xw1p s1p vss cparasitic c=40f $ virtual ground across the dac core
 xw1n s1n vss cparasitic c=40f $ virtual ground across the dac core
 xw2p s2p vss cparasitic c=20f $ short run to the second integrator
 xw2n s2n vss cparasitic c=20f $ short run to the second integrator
-xwd0 d0 vss cparasitic c=10f $ d0 to the flip-flop, both dacs and the output
+xwd0 d0 vss cparasitic c=10f $ d0 to the flip-flop and the switch row
 xwck ck vss cparasitic c=30f $ clock spine
 xwckb ckb vss cparasitic c=30f $ clock spine
 

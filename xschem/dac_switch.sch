@@ -80,8 +80,8 @@ spiceprefix=X
 C {lab_pin.sym} 20 140 2 1 {name=l116 sig_type=std_logic lab=xa}
 C {lab_pin.sym} -20 110 0 0 {name=l117 sig_type=std_logic lab=db}
 C {lab_pin.sym} 20 80 2 1 {name=l118 sig_type=std_logic lab=vrefp}
-C {lab_pin.sym} 20 110 2 1 {name=l119 sig_type=std_logic lab=vrefp}
-T {57 ohm from vrefp at Vsg 1 V; its well sits on vrefp so no junction opens} 90 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 110 2 1 {name=l119 sig_type=std_logic lab=vdd}
+T {57 ohm from vrefp at Vsg 1 V; its well sits on vdd, so the drain junction stays reversed when the opening gate kicks xa past vrefp} 90 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 110 0 0 {name=MNA
 l=0.13u
 w=18u
@@ -106,7 +106,7 @@ spiceprefix=X
 C {lab_pin.sym} 1140 140 2 1 {name=l124 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1100 110 0 0 {name=l125 sig_type=std_logic lab=dd}
 C {lab_pin.sym} 1140 80 2 1 {name=l126 sig_type=std_logic lab=vrefp}
-C {lab_pin.sym} 1140 110 2 1 {name=l127 sig_type=std_logic lab=vrefp}
+C {lab_pin.sym} 1140 110 2 1 {name=l127 sig_type=std_logic lab=vdd}
 T {as MPA} 1210 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=MNB
 l=0.13u
@@ -177,8 +177,8 @@ T {as MNTA} 90 780 0 0 0.2 0.2 {}
 T {short while idle} 0 1020 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1130 0 0 {name=MNSH
 l=0.13u
-w=16u
-ng=4
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -187,11 +187,11 @@ C {lab_pin.sym} 20 1160 2 1 {name=l148 sig_type=std_logic lab=an}
 C {lab_pin.sym} -20 1130 0 0 {name=l149 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 1100 2 1 {name=l150 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 20 1130 2 1 {name=l151 sig_type=std_logic lab=vss}
-T {ap and an sit near 0.6 V, so both halves conduct} 90 1120 0 0 0.2 0.2 {}
+T {8 um only: the short overlaps the opening gates for a few tens of ps, and a 16 um one pulled milliamperes from vrefp to vrefn at every edge} 90 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 1130 0 0 {name=MPSH
 l=0.13u
-w=16u
-ng=4
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -200,7 +200,7 @@ C {lab_pin.sym} 580 1160 2 1 {name=l152 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 540 1130 0 0 {name=l153 sig_type=std_logic lab=en}
 C {lab_pin.sym} 580 1100 2 1 {name=l154 sig_type=std_logic lab=an}
 C {lab_pin.sym} 580 1130 2 1 {name=l155 sig_type=std_logic lab=vdd}
-T {settles ap and an within the 50 ps budget at slow_cold} 650 1120 0 0 0.2 0.2 {}
+T {ap and an sit near 0.6 V, so both halves conduct; the pulse comes out 0.1 to 0.3 ns long, a gain of +0.5% at slow_cold} 650 1120 0 0 0.2 0.2 {}
 T {wire loads} 0 1360 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1470 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 0 1440 2 1 {name=l156 sig_type=std_logic lab=ap}

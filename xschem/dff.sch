@@ -8,10 +8,9 @@ C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -520 0 0 {name=p3 lab=ck}
 C {ipin.sym} -400 -480 0 0 {name=p4 lab=d}
-C {ipin.sym} -400 -440 0 0 {name=p5 lab=rstb}
 C {opin.sym} -400 -400 0 0 {name=p6 lab=q}
 T {junction areas are left at 0 so the kit's pre_layout subcircuits compute them} -400 -800 0 0 0.25 0.25 {}
-T {master passes while ck is low, slave while ck is high; rstb low forces m2 and s3 high, so q is 0 at either clock level} -400 -760 0 0 0.25 0.25 {}
+T {master passes while ck is low, slave while ck is high; there is no clear, because the comparator's latch holds d0 at 0 in reset and three clock edges then empty the tap line} -400 -760 0 0 0.25 0.25 {}
 T {local clock} 0 -600 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -390 0 0 {name=MPC
 l=0.13u
@@ -86,20 +85,7 @@ C {lab_pin.sym} 20 150 2 1 {name=l28 sig_type=std_logic lab=m2}
 C {lab_pin.sym} -20 120 0 0 {name=l29 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 20 90 2 1 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 120 2 1 {name=l31 sig_type=std_logic lab=vdd}
-T {master nand, m1 side} 90 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 120 0 0 {name=MPM2
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 580 150 2 1 {name=l32 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 540 120 0 0 {name=l33 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 580 90 2 1 {name=l34 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 120 2 1 {name=l35 sig_type=std_logic lab=vdd}
-T {master nand, clear pull-up} 650 110 0 0 0.2 0.2 {}
+T {master inverter} 90 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1120 120 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1120 90 2 1 {name=l36 sig_type=std_logic lab=m2}
 C {lab_pin.sym} 1120 150 2 1 {name=l37 sig_type=std_logic lab=vss}
@@ -114,22 +100,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 260 2 1 {name=l38 sig_type=std_logic lab=m2}
 C {lab_pin.sym} -20 290 0 0 {name=l39 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 20 320 2 1 {name=l40 sig_type=std_logic lab=mx}
+C {lab_pin.sym} 20 320 2 1 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 290 2 1 {name=l41 sig_type=std_logic lab=vss}
-T {master nand, series pair; speed is not critical at 24 MHz} 90 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 290 0 0 {name=MNM2
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 580 260 2 1 {name=l42 sig_type=std_logic lab=mx}
-C {lab_pin.sym} 540 290 0 0 {name=l43 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 580 320 2 1 {name=l44 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 290 2 1 {name=l45 sig_type=std_logic lab=vss}
-T {master nand, clear} 650 280 0 0 0.2 0.2 {}
+T {master inverter} 90 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 460 0 0 {name=MPF
 l=0.13u
 w=0.3u
@@ -251,20 +224,7 @@ C {lab_pin.sym} 20 1340 2 1 {name=l80 sig_type=std_logic lab=s3}
 C {lab_pin.sym} -20 1310 0 0 {name=l81 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 20 1280 2 1 {name=l82 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1310 2 1 {name=l83 sig_type=std_logic lab=vdd}
-T {slave keeper nand, weak} 90 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 1310 0 0 {name=MPS2
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 580 1340 2 1 {name=l84 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 540 1310 0 0 {name=l85 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 580 1280 2 1 {name=l86 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 1310 2 1 {name=l87 sig_type=std_logic lab=vdd}
-T {slave keeper nand, clear pull-up} 650 1300 0 0 0.2 0.2 {}
+T {slave keeper inverter, weak} 90 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1480 0 0 {name=MNS1
 l=0.13u
 w=0.3u
@@ -275,22 +235,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 1450 2 1 {name=l88 sig_type=std_logic lab=s3}
 C {lab_pin.sym} -20 1480 0 0 {name=l89 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 20 1510 2 1 {name=l90 sig_type=std_logic lab=sx}
+C {lab_pin.sym} 20 1510 2 1 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1480 2 1 {name=l91 sig_type=std_logic lab=vss}
-T {slave keeper nand, weak} 90 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1480 0 0 {name=MNS2
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 580 1450 2 1 {name=l92 sig_type=std_logic lab=sx}
-C {lab_pin.sym} 540 1480 0 0 {name=l93 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 580 1510 2 1 {name=l94 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 1480 2 1 {name=l95 sig_type=std_logic lab=vss}
-T {slave keeper nand, clear} 650 1470 0 0 0.2 0.2 {}
+T {slave keeper inverter, weak} 90 1470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1650 0 0 {name=MN4
 l=0.13u
 w=0.15u
