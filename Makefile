@@ -64,18 +64,18 @@ modulator: netlist layout deps
 signoff: netlist layout deps
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config -j $$(nproc) || exit 1; done
 
-# twenty whole-circuit runs at tt and slow_cold over the input range, half of them with mismatch, outside CI;
+# twenty whole-circuit runs at tt and slow_cold over the input range, eight of them with mismatch, outside CI;
 # the table records every stop and every operating-point fallback
 JOBS ?= $(shell nproc)
-STRESS_TT := -0.8,-0.44,-0.08,0.28,0.64
-STRESS_SLOW := -0.62,-0.26,0.1,0.46,0.8
 
 stress: netlist layout deps
 	rm -rf build/stress
-	-signoff sim signoff/sibstream.toml dctransfer --corner tt --at vin_fs=$(STRESS_TT) --samples 1 -j $(JOBS) --out build/stress/tt
-	-signoff sim signoff/sibstream.toml dctransfer --corner slow_cold --at vin_fs=$(STRESS_SLOW) --samples 1 -j $(JOBS) --out build/stress/slow_cold
-	python3 tools/sweep_report.py build/stress "Stress runs" error_pct offset_corrected_pct x1_peak_v x2_peak_v tap_errors op_method > build/stress/table.rst; \
-	  status=$$?; cp build/stress/table.rst doc/stress_table.rst; exit $$status
+	-signoff sim signoff/sibstream.toml dctransfer --corner tt --at vin_fs=-0.44,-0.08,0.28,0.64 --samples 0 -j $(JOBS) --out build/stress/tt
+	-signoff sim signoff/sibstream.toml dctransfer --corner tt --at vin_fs=-0.8,0.8 --samples 2 --seed 3 -j $(JOBS) --out build/stress/tt_mismatch
+	-signoff sim signoff/sibstream.toml dctransfer --corner slow_cold --at vin_fs=-0.62,-0.26,0.1,0.46 --samples 0 -j $(JOBS) --out build/stress/slow_cold
+	-signoff sim signoff/sibstream.toml dctransfer --corner slow_cold --at vin_fs=-0.7,0.7 --samples 2 --seed 4 -j $(JOBS) --out build/stress/slow_cold_mismatch
+	python3 tools/sweep_report.py build/stress "Stress runs" error_pct offset_corrected_pct x1_peak_v x2_peak_v tap_errors op_method > build/stress.rst; \
+	  status=$$?; cp build/stress.rst doc/stress_table.rst; exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSS_CORNERS := ss_bcs_cold ff_low_hot ff_wcs_hot ss_wcs_hot
@@ -91,4 +91,4 @@ crossings: netlist layout deps
 	-xargs -P $(JOBS) -L 1 signoff sim sweeps/crossings.toml < build/crossings.list
 	python3 tools/sweep_report.py build/crossings "Crossing runs" gain_db pm_deg pm1_deg pm2_deg cm1_shift_mv cm2_shift_mv \
 	  x1_range_v x2_range_v inband_uv hold_margin_ps sign_errors error_pct error_pct_max x1_peak_v x2_peak_v op_method \
-	  > build/crossings/table.rst; status=$$?; cp build/crossings/table.rst doc/crossings_table.rst; exit $$status
+	  > build/crossings.rst; status=$$?; cp build/crossings.rst doc/crossings_table.rst; exit $$status

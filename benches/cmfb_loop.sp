@@ -184,6 +184,24 @@ xquant_b vdd 0 clk x2p_b x2n_b q_b qb_b rst comparator
 idrive1 s1n_b s1p_b dc 0
 idrive2 s2n_b s2p_b dc 0
 
+* the OTAs' bias nodes start the solver near their working point, as in the whole-circuit benches,
+* because gmin and source stepping fail on those loops at slow_cold
+.param slow={max(0, (1.2 - vdd)/0.12)}
+.nodeset v(xota1_a.tail)={0.30-0.07*slow} v(xota1_a.vc)={0.81-0.05*slow} v(xota1_a.pb)={0.53-0.14*slow} v(xota1_a.ap)={0.47-0.12*slow}
+.nodeset v(xota1_a.an)={0.47-0.12*slow} v(xota1_a.ctail)={0.30-0.07*slow} v(xota1_a.cmc)={0.61-0.16*slow} v(xota1_a.cmd)={0.59-0.15*slow}
+.nodeset v(xota2_a.tail)={0.28-0.06*slow} v(xota2_a.vc)={0.81-0.04*slow} v(xota2_a.pb)={0.45-0.12*slow} v(xota2_a.ap)={0.46-0.11*slow}
+.nodeset v(xota2_a.an)={0.46-0.11*slow} v(xota2_a.ctail)={0.29-0.07*slow} v(xota2_a.cmc)={0.69-0.17*slow} v(xota2_a.cmd)={0.67-0.16*slow}
+.nodeset v(xota1_a.o1p)={0.71-0.19*slow} v(xota1_a.o1n)={0.71-0.19*slow} v(xota1_a.zp)={0.71-0.19*slow} v(xota1_a.zn)={0.71-0.19*slow}
+.nodeset v(xota2_a.o1p)={0.71-0.19*slow} v(xota2_a.o1n)={0.71-0.19*slow} v(xota2_a.zp)={0.71-0.19*slow} v(xota2_a.zn)={0.71-0.19*slow}
+.nodeset v(x1p_a)=0.6 v(x1n_a)=0.6 v(x2p_a)=0.6 v(x2n_a)=0.6 v(s1p_a)=0.6 v(s1n_a)=0.6 v(s2p_a)=0.6 v(s2n_a)=0.6
+.nodeset v(xint1_b.xota.tail)={0.30-0.07*slow} v(xint1_b.xota.vc)={0.81-0.05*slow} v(xint1_b.xota.pb)={0.53-0.14*slow} v(xint1_b.xota.ap)={0.47-0.12*slow}
+.nodeset v(xint1_b.xota.an)={0.47-0.12*slow} v(xint1_b.xota.ctail)={0.30-0.07*slow} v(xint1_b.xota.cmc)={0.61-0.16*slow} v(xint1_b.xota.cmd)={0.59-0.15*slow}
+.nodeset v(xint2_b.xota.tail)={0.28-0.06*slow} v(xint2_b.xota.vc)={0.81-0.04*slow} v(xint2_b.xota.pb)={0.45-0.12*slow} v(xint2_b.xota.ap)={0.46-0.11*slow}
+.nodeset v(xint2_b.xota.an)={0.46-0.11*slow} v(xint2_b.xota.ctail)={0.29-0.07*slow} v(xint2_b.xota.cmc)={0.69-0.17*slow} v(xint2_b.xota.cmd)={0.67-0.16*slow}
+.nodeset v(xint1_b.xota.o1p)={0.71-0.19*slow} v(xint1_b.xota.o1n)={0.71-0.19*slow} v(xint1_b.xota.zp)={0.71-0.19*slow} v(xint1_b.xota.zn)={0.71-0.19*slow}
+.nodeset v(xint2_b.xota.o1p)={0.71-0.19*slow} v(xint2_b.xota.o1n)={0.71-0.19*slow} v(xint2_b.xota.zp)={0.71-0.19*slow} v(xint2_b.xota.zn)={0.71-0.19*slow}
+.nodeset v(x1p_b)=0.6 v(x1n_b)=0.6 v(x2p_b)=0.6 v(x2n_b)=0.6 v(s1p_b)=0.6 v(s1n_b)=0.6 v(s2p_b)=0.6 v(s2n_b)=0.6
+
 .control
 set num_threads=1
 save v(gate1_a) v(gate2_a) i(vprobe1) i(vprobe2) v(x1p_b) v(x1n_b) v(x2p_b) v(x2n_b) v(sense1_a) v(sense2_a) v(xint1_b.xota.sense) v(xint2_b.xota.sense)

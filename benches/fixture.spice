@@ -32,6 +32,6 @@ rinn inn_s inn 50
 .include dut.spice
 .include reset_state.spice
 
-* trapezoidal steps at reltol 2e-3 and a 4 ns ceiling give the same dc transfer and spectrum as gear at 1e-3
-* and 2 ns for about half the iterations; itl1 lets source stepping finish at slow_cold
-.option method=trap reltol=2e-3 trtol=10 itl1=1000
+* itl1 lets source stepping finish at slow_cold; rshunt puts 1 Gohm from every node to ground, 0.6 nA at
+* the common mode, so that no node is held by leakage alone on a clock edge
+.option itl1=1000 rshunt=1e9

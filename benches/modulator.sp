@@ -3,7 +3,7 @@ sibstream sine at -6 dBFS, 2048 cycles
 .include fixture.spice
 .param record=2048 signal_bin=11
 .param amp_fs=0.5 fin={signal_bin/(record*ts)}
-.tran 4n {t_release+(64+record+1)*ts}
+.tran 2n {t_release+(64+record+1)*ts}
 .meas tran vdd_used param='vdd'
 .meas tran first_edge param='(4.5+64)*ts+50p'
 .meas tran period param='ts'
@@ -12,6 +12,7 @@ sibstream sine at -6 dBFS, 2048 cycles
 .control
 save v(bs)
 run
+rusage all
 wrdata modulator.txt v(bs)
 .endc
 .end

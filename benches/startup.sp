@@ -31,9 +31,9 @@ rinp inp_s inp 50
 rinn inn_s inn 50
 
 .include dut.spice
-.option method=trap reltol=2e-3
+.option rshunt=1e9
 .param vin_fs=0.4
-.tran 4n {(record+1)*ts}
+.tran 2n {(record+1)*ts}
 .meas tran vin_used param='vin_fs'
 .meas tran vdd_used param='vdd'
 .meas tran first_edge param='0.5*ts+50p'

@@ -52,7 +52,7 @@ def first_integrator(name, code):
         f"x_{name} vdd vss {name}_ib {name}_vcm {name}_sp {name}_sn {name}_xp {name}_xn rstb {trim_pins(name)} integ1",
         f"xr12p_{name} {name}_xp {name}_lp vss rppd w=1u l={{r12_l}} b=0 m=1",
         f"xr12n_{name} {name}_xn {name}_ln vss rppd w=1u l={{r12_l}} b=0 m=1",
-        f"xload_{name} vdd vss {name}_ibload {name}_vcm {name}_lp {name}_ln {name}_lxp {name}_lxn vdd vss "
+        f"xload_{name} vdd vss {name}_ibload {name}_vcm {name}_lp {name}_ln {name}_lxp {name}_lxn vss "
         f"vss vss vss vdd vdd vdd integ2",
         *trim_sources(name, code),
     ]

@@ -300,3 +300,15 @@ C {lab_pin.sym} 1180 200 0 0 {name=p202 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 1220 230 2 1 {name=p203 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 200 2 1 {name=p204 sig_type=std_logic lab=vss}
 T {clears q in reset so the latch has one dc state; overrides MQP1 when a decision lands during reset} 1260 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2700 450 0 0 {name=CWTAIL model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2700 420 2 1 {name=p205 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2700 480 2 1 {name=p206 sig_type=std_logic lab=vss}
+T {tail wire between the input pair and the clocked device; without it the node floats on leakage in precharge} 2760 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2700 650 0 0 {name=CWQX model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2700 620 2 1 {name=p207 sig_type=std_logic lab=qx}
+C {lab_pin.sym} 2700 680 2 1 {name=p208 sig_type=std_logic lab=vss}
+T {1f: diffusion between the stacked devices} 2760 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3100 650 0 0 {name=CWQBX model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3100 620 2 1 {name=p209 sig_type=std_logic lab=qbx}
+C {lab_pin.sym} 3100 680 2 1 {name=p210 sig_type=std_logic lab=vss}
+T {1f: mirror of CWQX} 3160 640 0 0 0.2 0.2 {}

@@ -20,7 +20,7 @@ T {the short closes as the gates open, so the charge left on ap and an goes acro
 T {data buffers} 0 -510 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MPD1
 l=0.13u
-w=1.2u
+w=4.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -30,10 +30,10 @@ C {lab_pin.sym} 20 -370 2 1 {name=l100 sig_type=std_logic lab=db}
 C {lab_pin.sym} -20 -400 0 0 {name=l101 sig_type=std_logic lab=d}
 C {lab_pin.sym} 20 -430 2 1 {name=l102 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -400 2 1 {name=l103 sig_type=std_logic lab=vdd}
-T {small load on the latch or flip-flop that drives d} 90 -410 0 0 0.2 0.2 {}
+T {fast edges on the reference inverters, whose shoot-through from vrefp to vrefn lasts as long as their gate edge} 90 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -400 0 0 {name=MND1
 l=0.13u
-w=0.5u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -45,7 +45,7 @@ C {lab_pin.sym} 580 -430 2 1 {name=l106 sig_type=std_logic lab=db}
 C {lab_pin.sym} 580 -400 2 1 {name=l107 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -400 0 0 {name=MPD2
 l=0.13u
-w=2.5u
+w=10u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -55,10 +55,10 @@ C {lab_pin.sym} 1140 -370 2 1 {name=l108 sig_type=std_logic lab=dd}
 C {lab_pin.sym} 1100 -400 0 0 {name=l109 sig_type=std_logic lab=db}
 C {lab_pin.sym} 1140 -430 2 1 {name=l110 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1140 -400 2 1 {name=l111 sig_type=std_logic lab=vdd}
-T {drives the b side inverter, 66 um of gate} 1210 -410 0 0 0.2 0.2 {}
+T {drives the b side inverter, 66 um of gate, in about 0.1 ns} 1210 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -230 0 0 {name=MND2
 l=0.13u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
