@@ -90,5 +90,5 @@ crossings: netlist layout deps
 	echo "dctransfer --corner slow_cold_cm055 --at vin_fs=0.8 --samples 0 --out build/crossings/dctransfer-slow_cold_cm055" >> build/crossings.list
 	-xargs -P $(JOBS) -L 1 signoff sim sweeps/crossings.toml < build/crossings.list
 	python3 tools/sweep_report.py build/crossings "Crossing runs" gain_db pm_deg pm1_deg pm2_deg cm1_shift_mv cm2_shift_mv \
-	  x1_range_v x2_range_v inband_uv hold_margin_ps sign_errors error_pct error_pct_max x1_peak_v x2_peak_v op_method \
+	  x1_range_v x2_range_v inband_uv hold_margin_ps sign_errors error_pct x1_peak_v x2_peak_v op_method trim1_code trim2_code \
 	  > build/crossings.rst; status=$$?; cp build/crossings.rst doc/crossings_table.rst; exit $$status

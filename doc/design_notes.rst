@@ -96,6 +96,9 @@ Simulation cost over the budget of 60,000
 
    The settings of attempts 2 and 3 did not hold. In one of four 290-cycle runs at tt the second tap flip-flop lost its bit at a clock edge (its master node fell from 1.19 V to 0 as the clock rose), where the same run with gear at reltol 1e-3 and a 2 ns ceiling kept every tap in order. The benches therefore keep gear at reltol 1e-3 and a 2 ns ceiling, the settings that earlier gave the same bitstream mean as reltol 1e-4, with the 257 devices and 200 ps clock edges of attempt 3. Status: missed after three attempts; the figure of the commit is in the README. The next saving is in the design: a non-overlapping enable and shorter edges at the switch cells, fewer static devices in the trim banks.
 
+Crossing runs
+   Symptom: run once with make crossings (the crossing table), each block's shortest bench at ss with bcs passives (1.08 V, -40 C), ff at 1.08 V and 125 C, ff with wcs passives (1.32 V, 125 C) and ss with wcs passives (1.08 V, 125 C), and dctransfer at 0.8 FS at each of them and at slow_cold with 0.55 V of input common mode. Every dc transfer run completed within 1.1% FS, every trim search met its limits (at most 3.1% at 27 C and 6.9% over temperature), and every tap bench kept its signs and hold margin. Missed: OTA1's common-mode loop margin (42.5 and 44.5 degrees at the two ss crossings), OTA1's gain at ff, 1.08 V and 125 C (59.6 dB), the integrators' linear range at 1.08 V and 125 C (0.65 to 0.70 V against the 0.8 V row, with dc transfer peaks of 0.40 to 0.44 V there), and the OTA2 loop bench's operating point at ss with bcs passives and -40 C. Status: open, listed. Several block benches reach their operating points there only by source stepping or the transient fallback; the block benches carry no nodesets yet.
+
 Trim search read the RC products slow
    Symptom: the rc bench chose code 3 at tt and 27 C, and then measured integrator 2 at 6% below nominal, although the search had seen it 2.6% below. Cause: the search fed the eight copies of each integrator from one 50 ohm source resistor, whose drop made them read 2.4% (integrator 1) and 4% (integrator 2) slow; the run at the corner had one copy. Fix: every copy has a source resistor of its own.
 

@@ -16,6 +16,8 @@ def run_figures(folder):
     """Figures that the deck and its post script printed, with the operating point and any stop."""
     log = folder / "run.log"
     if not log.exists():
+        log = folder / "command.log"
+    if not log.exists():
         return {"status": "no log"}, {}
     text = log.read_text(errors="replace")
     figures = {name: float(value) for name, value in FIGURE.findall(text)}
@@ -26,15 +28,16 @@ def run_figures(folder):
     try:
         method = METHOD[oplog.operating_point_method(text)]
     except oplog.LogError as error:
-        method = f"none ({error})"
+        method = "searches" if log.name == "command.log" else f"none ({error})"
     status = f"stopped: {stop.group(1).strip()[:90]}" if stop else "completed"
     return {"status": status, "operating point": method}, figures
 
 
 def runs(root):
     """(bench, run, folder) for every run folder below root."""
-    for log in sorted(Path(root).glob("**/spec/*/*/run.log")):
-        yield log.parent.parent.name, log.parent.name, log.parent
+    folders = {log.parent for pattern in ("**/spec/*/*/run.log", "**/spec/*/*/command.log") for log in Path(root).glob(pattern)}
+    for folder in sorted(folders):
+        yield folder.parent.name, folder.name, folder
 
 
 def table(root, title, keep):
