@@ -64,7 +64,7 @@ Operating point by gmin and source stepping only
    Symptom: with the floating nodes gone, gmin stepping and source stepping still failed at every corner, and source stepping alone left the output latch at 0.59 V on both outputs. Cause: Newton started from zero lands where the bias loops of both OTAs have no nearby solution, and the SR latch has a metastable DC solution. Fix: the comparator clears its latch while rst is high (the flip-flops then empty in three clock edges of reset, so they lost their own clear), and the whole-circuit benches start the solver from the reset state with nodesets, the OTA bias nodes following the supply. At tt and fast_hot the operating point is now found by plain Newton; at slow_cold gmin stepping still fails and source stepping finishes once itl1 allows 1000 iterations. The post scripts print the method as op_method, and rows hold it below the transient fallback.
 
 Stops at vrefp on a clock edge, again
-   Symptom: with the new cell, dc transfer runs still stopped with "timestep too small" at vrefp on a rising clock edge: at cycle 124 at tt and cycle 210 at slow_cold (0.8 FS), at the first edge after reset at slow_cold (-0.8 FS), and in gear runs of the modulator at cycles 19 and 72. Each case stopped again when rerun. With the first cell, reltol of 3e-4, the KLU solver, a pivot tolerance of 0.1, rshunt of 1e12 ohm, itl4 of 100, other reference impedances and decoupling, and a clock without breakpoints had each only moved the stop. Tried with the new cell, each on one stopping case: gear instead of trapezoidal steps (passed one case, stopped another), the reference inverters' n-well on vdd instead of vrefp (kept), an ideal bias divider (stopped earlier), 1 ohm and 1 pF at the reference, no compensation resistors and no short (each passed its case). Cause: two crowbar paths from vrefp to vrefn at every rising edge, in all four cells at once. The shorting switch closes while the transmission gates open, and at 16 um it carried milliamperes through both gates for a few tens of ps. The reference inverters, driven by data buffers of 1.2 and 2.5 um from 66 um of gate, conducted from vrefp to vrefn for most of a nanosecond. Fix: shorting switches of 8 um and data buffers four times wider. Stops still came in about one 290-cycle run in four, always at the start of a rising clock edge, with every node quiet and inside its range at the last accepted point; a breakpoint-free clock moved them to the same phase of the clock, and reltol of 3e-4 stopped at the same instant as 1e-3. One deterministic case ran through with 5 fF on the comparator's tail node, and also with rshunt of 1e9 ohm. In precharge that tail node is held only by the leakage of the input pair and the clocked device, and the schematic had no wire load on it, nor on the series nodes of the latch's NAND stacks. Fix, partial: estimated wire loads of 5 fF on the tail and 1 fF on each series node, and rshunt of 1e9 ohm in the whole-circuit benches (0.6 nA at the common mode). Status: open. Another case at tt and -0.8 FS still stopped at cycle 69. Note that vrefp is the first node of the matrix that no source fixes, so ngspice names it whenever a step fails as a whole; the device whose evaluation breaks the step at the clock edge has not been found. The stops are deterministic, so the rows that they void are listed as open with the runs that stopped. The weaker short lets the pulse come out 0.1 to 0.3 ns longer than half a period, the charge of ap and an leaking into the summing nodes before the short equalises them, a DAC gain of +0.5% at slow_cold that the dc transfer rows absorb. A short that closes only after the gates have opened, and reference inverters with separate gate drives, would remove the overlap altogether.
+   Symptom: with the new cell, dc transfer runs still stopped with "timestep too small" at vrefp on a rising clock edge: at cycle 124 at tt and cycle 210 at slow_cold (0.8 FS), at the first edge after reset at slow_cold (-0.8 FS), and in gear runs of the modulator at cycles 19 and 72. Each case stopped again when rerun. With the first cell, reltol of 3e-4, the KLU solver, a pivot tolerance of 0.1, rshunt of 1e12 ohm, itl4 of 100, other reference impedances and decoupling, and a clock without breakpoints had each only moved the stop. Tried with the new cell, each on one stopping case: gear instead of trapezoidal steps (passed one case, stopped another), the reference inverters' n-well on vdd instead of vrefp (kept), an ideal bias divider (stopped earlier), 1 ohm and 1 pF at the reference, no compensation resistors and no short (each passed its case). Cause: two crowbar paths from vrefp to vrefn at every rising edge, in all four cells at once. The shorting switch closes while the transmission gates open, and at 16 um it carried milliamperes through both gates for a few tens of ps. The reference inverters, driven by data buffers of 1.2 and 2.5 um from 66 um of gate, conducted from vrefp to vrefn for most of a nanosecond. Fix: shorting switches of 8 um and data buffers four times wider. Stops still came in about one 290-cycle run in four, always at the start of a rising clock edge, with every node quiet and inside its range at the last accepted point; a breakpoint-free clock moved them to the same phase of the clock, and reltol of 3e-4 stopped at the same instant as 1e-3. One deterministic case ran through with 5 fF on the comparator's tail node, and also with rshunt of 1e9 ohm. In precharge that tail node is held only by the leakage of the input pair and the clocked device, and the schematic had no wire load on it, nor on the series nodes of the latch's NAND stacks. Fix, partial: estimated wire loads of 5 fF on the tail and 1 fF on each series node, and rshunt of 1e9 ohm in the whole-circuit benches (0.6 nA at the common mode). Status: open. Another case at tt and -0.8 FS still stopped at cycle 69. Note that vrefp is the first node of the matrix that no source fixes, so ngspice names it whenever a step fails as a whole; the device whose evaluation breaks the step at the clock edge has not been found. On the stopping case at tt and 0 FS (cycle 15), a few fF added in any one of five cells (flip-flop, switch cell, clock buffer, comparator, inverter) let it run through, so each stop is a rare point of the step sequence at a clock edge (about one edge in a thousand at tt) rather than one node. The stops are deterministic, so the rows that they void are listed as open with the runs that stopped. The weaker short lets the pulse come out 0.1 to 0.3 ns longer than half a period, the charge of ap and an leaking into the summing nodes before the short equalises them, a DAC gain of +0.5% at slow_cold that the dc transfer rows absorb. A short that closes only after the gates have opened, and reference inverters with separate gate drives, would remove the overlap altogether.
 
 Tap spread of 0.62% with 1 um units
    Symptom: the drawn DAC core's tap spread row (max minus min of the four tap resistances over their mean, 8 mismatch samples) gave 0.34 to 0.62% against 0.2%. Cause: the kit's mismatch model gives a 1 um by 12.2 um rppd about 0.6% sigma. Fix: units of 4 um by 49.1 um, 0.050 to 0.135% on the extracted core. The core grows from 5,600 to 28,500 um^2.

@@ -81,7 +81,7 @@ ngspice stopped with "timestep too small" at the start of a rising clock edge in
 
 At 0 FS the corrected error is the offset; for a mismatch sample the mean of its two values is its offset. At plus and minus 0.8 FS the value also holds the gain error, which at slow_cold is about -1.2% (a DAC about 1.2% strong there, in part the longer RTZ pulse of the 8 um shorting switches).
 
-Outside CI, `make stress` ran twenty whole-circuit dc transfer runs at tt and slow_cold over plus and minus 0.8 FS, eight of them with mismatch samples (the stress table), and `make crossings` ran each block's shortest bench at the crossings of the specification's ranges (the crossing table). Both tables list every stop and every operating-point fallback; the misses at the crossings are listed in `signoff/pending` and described in the design notes.
+Outside CI, `make stress` ran twenty whole-circuit dc transfer runs at tt and slow_cold over plus and minus 0.8 FS, eight of them with mismatch samples (the stress table, same commit): 18 completed within 1.25% FS, every operating point by plain Newton, and 2 runs at tt stopped on a clock edge (one of them the CI rehearsal's stopping case, repeated exactly). `make crossings` ran each block's shortest bench at the crossings of the specification's ranges (the crossing table, commit a9d9f25, whose circuits are those of the rehearsal). Both tables list every stop and every operating-point fallback; the misses at the crossings are listed in `signoff/pending` and described in the design notes.
 
 ![Spectrum of the modulator bench at tt](doc/spectrum_tt.png)
 
