@@ -117,7 +117,7 @@ The cost of a whole-circuit run is counted as MOS devices times Newton iteration
 | fast_hot, 0.4 FS | 125 | 3.67 | 459 | 118,000 | 2.2 s |
 | fast_hot, 0.8 FS | 109 | 3.62 | 395 | 102,000 | 1.9 s |
 
-The counts come from the `rusage` figures of the CI rehearsal's run logs, 294 clock cycles a run. The CPU seconds were taken with about sixteen simulations sharing the 8 cores, and so read about twice what one run alone takes; the first cut's 44-cycle run took 20,867 iterations where the present circuit took about 22,000 at the same settings, with a third fewer devices. The budget of 60,000 is missed by a factor of about two after three recorded attempts (design notes). The rehearsal of `.ci/run` had run for more than 100 minutes on 8 cores, the stress and crossing runs beside it for the first 65, when this was written, with the 2,113-cycle modulator run as its tail; that is over the 30-minute aim, and a 2-core machine would need most of the 120 minutes that CI allows.
+The counts come from the `rusage` figures of the CI rehearsal's run logs, 294 clock cycles a run. The CPU seconds were taken with about sixteen simulations sharing the 8 cores, and so read about twice what one run alone takes; the first cut's 44-cycle run took 20,867 iterations where the present circuit took about 22,000 at the same settings, with a third fewer devices. The budget of 60,000 is missed by a factor of about two after three recorded attempts (design notes). The rehearsal of `.ci/run` had run for 99 minutes on 8 cores, the stress and crossing runs beside it for the first 65, when this was written, with the 2,113-cycle modulator run as its tail; that is over the 30-minute aim, and a 2-core machine would need most of the 120 minutes that CI allows.
 
 ## Files
 
