@@ -58,7 +58,7 @@ Figures from the CI rehearsal of commit 43d29fb on a clean clone (`signoff run s
 | x1_range, x2_range | integrator output at which its loop gain falls to 40 dB | at least 0.8 V | 0.855 and 0.847 V | slow_cold | extracted OTA1, schematic OTA2 |
 | x1_peak, x2_peak | integrator peaks in every dc transfer run | at most 0.8 V | 0.49 and 0.66 V in the completed runs | slow_cold at 0.8 FS | schematic, extracted OTA1 and core |
 | operating_point, operating_point_supply | how the operating point in reset was reached (0 Newton, 2 source stepping, 3 transient fallback) | at most 2 | 0 in every completed run | every corner | schematic, extracted OTA1 and core |
-| function_tt, operating_point_modulator | SNDR of a -6 dBFS sine over 2048 cycles, and its operating point | at least 60 dB | not finished when this table was written; it had run more than 1,800 of its 2,113 cycles without a stop | tt | schematic, extracted OTA1 and core |
+| function_tt, operating_point_modulator | SNDR of a -6 dBFS sine over 2048 cycles, and its operating point | at least 60 dB | 63.9 dB, operating point by plain Newton | tt | schematic, extracted OTA1 and core |
 | ota1_offset (OTA1 alone) | offset referred to the modulator input, sigma of 64 samples | at most 0.15% FS | 0.128% FS | tt | extracted OTA1 |
 | tap_spread (DAC core alone) | spread of the four tap resistances, 8 samples | at most 0.2% | 0.14% | tt | extracted core |
 | sndr_model, jitter_penalty, model_agreement | model rows | 66 dB, 3 dB, 1% FS | not built | | model |
@@ -117,7 +117,7 @@ The cost of a whole-circuit run is counted as MOS devices times Newton iteration
 | fast_hot, 0.4 FS | 125 | 3.67 | 459 | 118,000 | 2.2 s |
 | fast_hot, 0.8 FS | 109 | 3.62 | 395 | 102,000 | 1.9 s |
 
-The counts come from the `rusage` figures of the CI rehearsal's run logs, 294 clock cycles a run. The CPU seconds were taken with about sixteen simulations sharing the 8 cores, and so read about twice what one run alone takes; the first cut's 44-cycle run took 20,867 iterations where the present circuit took about 22,000 at the same settings, with a third fewer devices. The budget of 60,000 is missed by a factor of about two after three recorded attempts (design notes). The rehearsal of `.ci/run` had run for 99 minutes on 8 cores, the stress and crossing runs beside it for the first 65, when this was written, with the 2,113-cycle modulator run as its tail; that is over the 30-minute aim, and a 2-core machine would need most of the 120 minutes that CI allows.
+The counts come from the `rusage` figures of the CI rehearsal's run logs, 294 clock cycles a run. The CPU seconds were taken with about sixteen simulations sharing the 8 cores, and so read about twice what one run alone takes; the first cut's 44-cycle run took 20,867 iterations where the present circuit took about 22,000 at the same settings, with a third fewer devices. The budget of 60,000 is missed by a factor of about two after three recorded attempts (design notes). The rehearsal of `.ci/run` took about 110 minutes on 8 cores, the stress and crossing runs beside it for the first 65, with the 2,113-cycle modulator run (67 minutes) as its tail; that is over the 30-minute aim, and a 2-core machine would need most of the 120 minutes that CI allows.
 
 ## Files
 
