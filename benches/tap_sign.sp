@@ -86,6 +86,28 @@ xqloadc vdd vss ck x2cp x2cn qc qcb rst comparator
 xquant vdd vss ck x2p x2n q qb rst comparator
 xqload q qbuf vdd vss inv
 
+* operating point's first guess, as Newton from zero fails and only the transient fallback
+* finds it; OTA bias nodes follow the supply from tt to slow_cold
+.param slow={max(0, (1.2 - vdd)/0.12)}
+.nodeset v(c2n)=0.58 v(c2p)=0.58 v(ck)=0 v(ckb)={vdd} v(clk)=0 v(d0)=0
+.nodeset v(d1)=0 v(d2)=0 v(d3)=0 v(en)=0 v(enb)={vdd} v(ib1)={0.42+0.05*slow}
+.nodeset v(ib1c)={vdd} v(ib2)={0.37+0.05*slow} v(ib2c)={0.37+0.05*slow} v(ibias)={0.36+0.05*slow} v(ibiasc)={0.36+0.05*slow} v(inn)=0.60
+.nodeset v(inp)=0.60 v(q)=0 v(qb)={vdd} v(qbuf)={vdd} v(qc)=0 v(qcb)={vdd}
+.nodeset v(rst)={vdd} v(rst_n)=0 v(rstb)=0 v(s1n)=0.59 v(s1p)=0.59 v(s2n)=0.58
+.nodeset v(s2p)=0.58 v(t0n)=0.59 v(t0p)=0.59 v(t1n)=0.59 v(t1p)=0.59 v(t2n)=0.59
+.nodeset v(t2p)=0.59 v(t3n)=0.59 v(t3p)=0.59 v(vcm)=0.60 v(vcmc)=0.60 v(vrefn)=0.20
+.nodeset v(vrefp)=1.00 v(x1n)=0.59 v(x1p)=0.59 v(x2cn)=0.58 v(x2cp)=0.58 v(x2n)=0.58
+.nodeset v(x2p)=0.58
+.nodeset v(xint1.xota.tail)={0.3-0.07*slow} v(xint1.xota.vc)={0.81-0.05*slow} v(xint1.xota.pb)={0.53-0.14*slow} v(xint1.xota.ap)={0.47-0.12*slow}
+.nodeset v(xint1.xota.an)={0.47-0.12*slow} v(xint1.xota.ctail)={0.3-0.07*slow} v(xint1.xota.cmc)={0.61-0.16*slow} v(xint1.xota.cmd)={0.59-0.15*slow}
+.nodeset v(xint1.xota.o1p)={0.71-0.19*slow} v(xint1.xota.o1n)={0.71-0.19*slow} v(xint1.xota.zp)={0.71-0.19*slow} v(xint1.xota.zn)={0.71-0.19*slow}
+.nodeset v(xint2.xota.tail)={0.28-0.06*slow} v(xint2.xota.vc)={0.81-0.04*slow} v(xint2.xota.pb)={0.45-0.12*slow} v(xint2.xota.ap)={0.46-0.11*slow}
+.nodeset v(xint2.xota.an)={0.46-0.11*slow} v(xint2.xota.ctail)={0.29-0.07*slow} v(xint2.xota.cmc)={0.69-0.17*slow} v(xint2.xota.cmd)={0.67-0.16*slow}
+.nodeset v(xint2.xota.o1p)={0.71-0.19*slow} v(xint2.xota.o1n)={0.71-0.19*slow} v(xint2.xota.zp)={0.71-0.19*slow} v(xint2.xota.zn)={0.71-0.19*slow}
+.nodeset v(xint2c.xota.tail)={0.28-0.06*slow} v(xint2c.xota.vc)={0.81-0.04*slow} v(xint2c.xota.pb)={0.45-0.12*slow} v(xint2c.xota.ap)={0.46-0.11*slow}
+.nodeset v(xint2c.xota.an)={0.46-0.11*slow} v(xint2c.xota.ctail)={0.29-0.07*slow} v(xint2c.xota.cmc)={0.69-0.17*slow} v(xint2c.xota.cmd)={0.67-0.16*slow}
+.nodeset v(xint2c.xota.o1p)={0.71-0.19*slow} v(xint2c.xota.o1n)={0.71-0.19*slow} v(xint2c.xota.zp)={0.71-0.19*slow} v(xint2c.xota.zn)={0.71-0.19*slow}
+
 .control
 save v(x2p) v(x2n) v(x2cp) v(x2cn)
 foreach flip -1 0 1 2 3

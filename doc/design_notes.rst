@@ -75,6 +75,9 @@ Common-mode loop of OTA2 at 31 degrees
 OTA in resistive unity feedback latched at slow_cold
    Symptom: a first linear-range bench with each OTA as a unity-gain inverting stage settled at slow_cold with both outputs near ground and the summing nodes at 0.3 V. Cause: the summing nodes follow the output common mode in that network, the input pair starves its tail and the first stage holds the output stage off, a second DC state. The integrators do not have it, because in reset their PMOS switches open as the outputs fall. Fix: the range bench ramps each integrator from reset with a DC input, as the circuit uses it.
 
+Block benches held by the transient fallback
+   Symptom: in a clean-clone CI run the planted Miller-capacitor fault of OTA1 gave no phase margin at slow_cold, because ngspice found no operating point ("Transient op failed, timestep too small"), so the fault did not register as caught. The ota1_loop, ota2_loop, cmfb_loop, noise, tap_sign and ota_swing benches reached their operating points only by source stepping or by the transient fallback at every corner. Cause: Newton started from zero on the bias loops of both OTAs, the comparator's latch and the closed modulator loop, and only the nodesets of the whole-circuit benches gave it a start. Fix: each block bench carries nodesets of its own nodes and of the OTA bias nodes, following the supply as in the reset state. All six benches now converge by plain Newton at tt, slow_cold and fast_hot with unchanged figures, and the Miller fault reads -24.7 to -17.7 degrees at the three corners (signoff sim on a patched copy, extracted OTA1).
+
 Extracted OTA1 and DAC core too costly to simulate
    Symptom: a 44-cycle whole-circuit run at tt took 155 s with Magic's flat extractions of OTA1 and the DAC core, with 17,107 fill-in non-zeroes against 2,148 on the schematics. Cause: OTA1 was written finger by finger (298 transistors where the schematic has 22), and about 900 coupling capacitors tied the DAC core's nets together. Fix: the project's own extraction merges the fingers of each schematic device into one instance of its total width with the summed junction areas, lumps coupling capacitors below 1 fF (all of them in the DAC core) to vss at both ends, and leaves out the resistor bodies' capacitance, which the rppd model holds itself. The run then costs what the schematics cost, and the OTA1 phase margin moves by 0.1 to 0.5 degree.
 
