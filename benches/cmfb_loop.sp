@@ -36,9 +36,9 @@ XM6N outn ib vss vss sg13_lv_nmos w=200u l=4u ng=40 m=1
 XRZN o1n zn vss rppd w=1e-6 l=1.28e-6 m=1 b=0
 XCCN zn outn cap_cmim w=21e-6 l=21e-6 m=4
 XRSP outp sense vss rppd w=1e-6 l=388.98e-6 m=1 b=0
-XCSP sense outp cap_cmim w=8e-6 l=8e-6 m=1
+XCSP sense outp cap_cmim w=16e-6 l=16e-6 m=1
 XRSN outn sense vss rppd w=1e-6 l=388.98e-6 m=1 b=0
-XCSN sense outn cap_cmim w=8e-6 l=8e-6 m=1
+XCSN sense outn cap_cmim w=16e-6 l=16e-6 m=1
 XMCT ctail ib vss vss sg13_lv_nmos w=20u l=4u ng=4 m=1
 XMC1 cmc gate ctail vss sg13_lv_nmos w=20u l=1u ng=2 m=1
 XMC2 cmd vcm ctail vss sg13_lv_nmos w=20u l=1u ng=2 m=1

@@ -70,7 +70,10 @@ Tap spread of 0.62% with 1 um units
    Symptom: the drawn DAC core's tap spread row (max minus min of the four tap resistances over their mean, 8 mismatch samples) gave 0.34 to 0.62% against 0.2%. Cause: the kit's mismatch model gives a 1 um by 12.2 um rppd about 0.6% sigma. Fix: units of 4 um by 49.1 um, 0.050 to 0.135% on the extracted core. The core grows from 5,600 to 28,500 um^2.
 
 Common-mode loop of OTA2 at 31 degrees
-   Symptom: measured through a cut at the sense transistor's gate, OTA2's common-mode loop had 31 to 34 degrees at the three corners, where the earlier bench read 57 degrees. Cause: the 44 fF gate of the sense transistor, fed through the 200 kohm sense resistors, lags the loop near crossover; the earlier bench drove the sense node through 1 F and so left that load out. Fix: sense capacitors of 16 um (0.39 pF) across the sense resistors. OTA1's loop meets 45 degrees by a small margin and keeps its 8 um capacitors.
+   Symptom: measured through a cut at the sense transistor's gate, OTA2's common-mode loop had 31 to 34 degrees at the three corners, where the earlier bench read 57 degrees. Cause: the 44 fF gate of the sense transistor, fed through the 200 kohm sense resistors, lags the loop near crossover; the earlier bench drove the sense node through 1 F and so left that load out. Fix: sense capacitors of 16 um (0.39 pF) across the sense resistors. OTA1 later took the same fix.
+
+Common-mode loop of OTA1 at 42.5 degrees at the ss crossings
+   Symptom: OTA1's common-mode loop, cut at the sense transistor's gate, had 46.8, 49.6 and 45.2 degrees at tt, slow_cold and fast_hot, and 42.5 and 44.5 degrees in the crossing runs at ss with bcs passives (1.08 V, -40 C) and ss with wcs passives (1.08 V, 125 C). Cause: as in OTA2, the gate of MC1, fed through the 100 kohm sense resistors, lags the loop near crossover, and the 8 um sense capacitors (98 fF) took too little of that lag away. Fix: sense capacitors of 16 um (0.39 pF), as in OTA2, for 59.4, 61.9 and 57.8 degrees at tt, slow_cold and fast_hot and 56.0 and 56.8 degrees at the two ss crossings (signoff sim of the cmfb_loop bench, schematic copy of OTA1). The added output load costs OTA1 1.4 to 2.1 degrees of phase margin in its integrator loop (56.9 degrees at fast_hot, extracted OTA1), and the drawn cell grows by 16 um in height.
 
 OTA in resistive unity feedback latched at slow_cold
    Symptom: a first linear-range bench with each OTA as a unity-gain inverting stage settled at slow_cold with both outputs near ground and the summing nodes at 0.3 V. Cause: the summing nodes follow the output common mode in that network, the input pair starves its tail and the first stage holds the output stage off, a second DC state. The integrators do not have it, because in reset their PMOS switches open as the outputs fall. Fix: the range bench ramps each integrator from reset with a DC input, as the circuit uses it.

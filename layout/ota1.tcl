@@ -356,8 +356,8 @@ proc resistor {name length segments first_net last_net step} {
 
 mimcap xccp $miller_side 2 2 zp outp
 mimcap xccn $miller_side 2 2 zn outn
-mimcap xcsp 8.0 1 1 sense outp
-mimcap xcsn 8.0 1 1 sense outn
+mimcap xcsp 16.0 1 1 sense outp
+mimcap xcsn 16.0 1 1 sense outn
 set column_y [expr {$column_y + 4.0}]
 resistor xrsp 43.22 9 outp sense 0.8
 set column_y [expr {$column_y + 4.0}]

@@ -283,14 +283,14 @@ C {lab_pin.sym} 0 980 2 1 {name=l82 sig_type=std_logic lab=sense}
 T {100 kohm sense, 1% of the output load} 60 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 950 0 0 {name=CSP
 model=cap_cmim
-w=8e-6
-l=8e-6
+w=16e-6
+l=16e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 700 920 2 1 {name=l83 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 700 980 2 1 {name=l84 sig_type=std_logic lab=outp}
-T {98 fF across the sense resistor cancels the pole of the sense node} 760 930 0 0 0.2 0.2 {}
+T {0.39 pF across the sense resistor swamps the gate of MC1, which otherwise lags the common-mode loop near crossover} 760 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1150 0 0 {name=RSN
 w=1e-6
 l=388.98e-6
@@ -305,14 +305,14 @@ C {lab_pin.sym} 0 1180 2 1 {name=l86 sig_type=std_logic lab=sense}
 T {100 kohm sense, 1% of the output load} 60 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 1150 0 0 {name=CSN
 model=cap_cmim
-w=8e-6
-l=8e-6
+w=16e-6
+l=16e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 700 1120 2 1 {name=l87 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 700 1180 2 1 {name=l88 sig_type=std_logic lab=outn}
-T {98 fF across the sense resistor cancels the pole of the sense node} 760 1130 0 0 0.2 0.2 {}
+T {0.39 pF across the sense resistor swamps the gate of MC1, which otherwise lags the common-mode loop near crossover} 760 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 950 0 0 {name=MCT
 l=4u
 w=20u
