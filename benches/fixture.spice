@@ -16,7 +16,10 @@ vbias_supply vbias_s 0 {vdd}
 ibias_src vbias_s ibias 10u
 
 * clock, 200 ps edges through 50 ohm
-vclock clk_s 0 pulse(0 {vdd} {ts/2} 200p 200p {ts/2-200p} {ts})
+* a repeating pwl whose period wraps in the middle of the low phase. ngspice's pulse source counts
+* whole periods with floor() and at some rising edges rounds down, drops the end-of-rise breakpoint
+* and crosses the whole edge in one 200 ps step, where newton can diverge for good
+vclock clk_s 0 pwl(0 0 {ts/4} 0 {ts/2} 0 {ts/2+200p} {vdd} {ts} {vdd} {ts+200p} 0 {1.25*ts} 0) r={ts/4}
 rclock clk_s clk 50
 
 * reset released between clock edges

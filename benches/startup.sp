@@ -15,7 +15,8 @@ vbias_supply vbias_s 0 pwl(0 0 {ramp} {vdd})
 ibias_src vbias_s ibias 10u
 
 * clock running from the start, its swing following the supply
-vclock_phase clk_phase 0 pulse(0 1 {ts/2} 100p 100p {ts/2-100p} {ts})
+* a repeating pwl rather than a pulse, so that every rising edge keeps its end-of-rise breakpoint
+vclock_phase clk_phase 0 pwl(0 0 {ts/4} 0 {ts/2} 0 {ts/2+100p} 1 {ts} 1 {ts+100p} 0 {1.25*ts} 0) r={ts/4}
 bclock clk_s 0 v=v(clk_phase)*v(vdd)
 rclock clk_s clk 50
 

@@ -106,8 +106,8 @@ The plan was reviewed before design by reviewers who saw only the specification 
    * - F1
      - The DAC switch cell put a data switch and a phase switch in series, so up to eight inner nodes of about 60 fF had no DC path. Every whole-circuit operating point came from the transient fallback, inner nodes settled above vrefp, and one transient in four to eight stopped at a clock edge with trouble at vrefp.
      - blocker
-     - Each side of the cell is an inverter between vrefp and vrefn followed by a transmission gate on one enable shared by all cells. The comparator's latch is cleared in reset, and the benches start the solver from the reset state (nodesets).
-     - rows operating_point, operating_point_modulator and operating_point_supply; make stress
+     - Each side of the cell is an inverter between vrefp and vrefn followed by a transmission gate on one enable shared by all cells. The comparator's latch is cleared in reset, and the benches start the solver from the reset state (nodesets). The stops that remained came from the bench's pulse clock, which at some rising edges lost the breakpoint at the end of the rise, so one 200 ps step crossed the whole edge and Newton diverged; the whole-circuit benches now use a repeating pwl clock with the same edges.
+     - rows operating_point, operating_point_modulator, operating_point_supply, dc_transfer, dc_transfer_mismatch and startup; make stress
      - yes, every corner; stress runs in the stress table
    * - F2
      - The whole circuit cost 388 MOS devices times about 470 Newton iterations a clock cycle, three times the plan's budget of 60,000, and CI took 52 to 76 minutes.
@@ -136,7 +136,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
    * - F6
      - The common-mode loop bench drove the sense node through 1 F, so the sense gate's load was missing and a sense resistor tied to one output moved no row.
      - serious
-     - The loops are cut at the gate of the sense transistor with Tian's injections on bench copies of the OTAs. The cut showed 31 to 34 degrees in OTA2, mended with 16 um sense capacitors. The output common-mode shift under a 0.5 V differential swing is a row of its own.
+     - The loops are cut at the gate of the sense transistor with Tian's injections on bench copies of the OTAs. The cut showed 31 to 34 degrees in OTA2 and 45 degrees in OTA1, both mended with 16 um sense capacitors. The output common-mode shift under a 0.5 V differential swing is a row of its own.
      - cmfb1_phase_margin, cmfb2_phase_margin, cmfb1_cm_shift, cmfb2_cm_shift; planted fault cmfb_sense_one_side
      - yes, every corner
 
