@@ -12,23 +12,23 @@ Crossing runs
    * - cmfb_loop
      - ff_low_hot
      - completed
-     - Newton
-     - pm1_deg 45.84, pm2_deg 54.6, cm1_shift_mv 0.02047, cm2_shift_mv 0.145
+     - source stepping
+     - pm1_deg 58.5, pm2_deg 54.61, cm1_shift_mv 0.01887, cm2_shift_mv 0.1587
    * - cmfb_loop
      - ff_wcs_hot
      - completed
      - Newton
-     - pm1_deg 51.35, pm2_deg 61.07, cm1_shift_mv 0.0869, cm2_shift_mv 0.1914
+     - pm1_deg 63.16, pm2_deg 61.07, cm1_shift_mv 0.08692, cm2_shift_mv 0.1914
    * - cmfb_loop
      - ss_bcs_cold
      - completed
-     - transient fallback
-     - pm1_deg 42.49, pm2_deg 52.6, cm1_shift_mv 0.004022, cm2_shift_mv 0.005381
+     - Newton
+     - pm1_deg 56.03, pm2_deg 52.61, cm1_shift_mv 0.004021, cm2_shift_mv 0.005379
    * - cmfb_loop
      - ss_wcs_hot
      - completed
      - source stepping
-     - pm1_deg 44.5, pm2_deg 53.69, cm1_shift_mv 0.0185, cm2_shift_mv 0.05757
+     - pm1_deg 56.78, pm2_deg 53.7, cm1_shift_mv 0.01894, cm2_shift_mv 0.05776
    * - comparator
      - ff_low_hot
      - completed
@@ -73,27 +73,27 @@ Crossing runs
      - ff_low_hot_vin_fs_0.8
      - completed
      - gmin stepping
-     - error_pct 0.3125, x1_peak_v 0.4283, x2_peak_v 0.3953, op_method 1
+     - error_pct 0.3125, x1_peak_v 0.428, x2_peak_v 0.3953, op_method 1
    * - dctransfer
      - ff_wcs_hot_vin_fs_0.8
      - completed
      - Newton
-     - error_pct 0.3125, x1_peak_v 0.435, x2_peak_v 0.47, op_method 0
+     - error_pct 0.3125, x1_peak_v 0.4351, x2_peak_v 0.4699, op_method 0
    * - dctransfer
      - slow_cold_cm055_vin_fs_0.8
      - completed
      - Newton
-     - error_pct 1.094, x1_peak_v 0.4907, x2_peak_v 0.6667, op_method 0
+     - error_pct 1.094, x1_peak_v 0.4906, x2_peak_v 0.6667, op_method 0
    * - dctransfer
      - ss_bcs_cold_vin_fs_0.8
      - completed
      - Newton
-     - error_pct 1.094, x1_peak_v 0.5155, x2_peak_v 0.7947, op_method 0
+     - error_pct 1.094, x1_peak_v 0.5153, x2_peak_v 0.7947, op_method 0
    * - dctransfer
      - ss_wcs_hot_vin_fs_0.8
      - completed
      - Newton
-     - error_pct 1.094, x1_peak_v 0.4348, x2_peak_v 0.4242, op_method 0
+     - error_pct 0.3125, x1_peak_v 0.435, x2_peak_v 0.4115, op_method 0
    * - noise
      - ff_low_hot
      - completed
@@ -102,72 +102,72 @@ Crossing runs
    * - noise
      - ff_wcs_hot
      - completed
-     - gmin stepping
+     - Newton
      - inband_uv 34.17
    * - noise
      - ss_bcs_cold
      - completed
-     - transient fallback
+     - Newton
      - inband_uv 24.45
    * - noise
      - ss_wcs_hot
      - completed
-     - gmin stepping
+     - Newton
      - inband_uv 35.36
    * - ota1_loop
      - ff_low_hot
      - completed
      - source stepping
-     - gain_db 59.59, pm_deg 64.35
+     - gain_db 59.59, pm_deg 62.79
    * - ota1_loop
      - ff_wcs_hot
      - completed
-     - gmin stepping
-     - gain_db 65.97, pm_deg 70.77
+     - Newton
+     - gain_db 65.97, pm_deg 68.92
    * - ota1_loop
      - ss_bcs_cold
      - completed
-     - transient fallback
-     - gain_db 76.88, pm_deg 62.37
+     - Newton
+     - gain_db 76.88, pm_deg 60.72
    * - ota1_loop
      - ss_wcs_hot
      - completed
-     - source stepping
-     - gain_db 60.55, pm_deg 70.79
+     - Newton
+     - gain_db 60.55, pm_deg 69.08
    * - ota2_loop
      - ff_low_hot
      - completed
-     - source stepping
+     - gmin stepping
      - gain_db 55.89, pm_deg 67.69
    * - ota2_loop
      - ff_wcs_hot
      - completed
-     - gmin stepping
+     - Newton
      - gain_db 57.94, pm_deg 70.66
    * - ota2_loop
      - ss_bcs_cold
-     - stopped: Error: Transient op failed, timestep too small
-     - none (the log shows no solved operating point)
-     - none
+     - completed
+     - Newton
+     - gain_db 76.64, pm_deg 64.74
    * - ota2_loop
      - ss_wcs_hot
      - completed
-     - source stepping
+     - Newton
      - gain_db 60.38, pm_deg 73.03
    * - ota_swing
      - ff_low_hot
      - completed
-     - gmin stepping
-     - x1_range_v 0.7032, x2_range_v 0.654
+     - source stepping
+     - x1_range_v 0.7022, x2_range_v 0.654
    * - ota_swing
      - ff_wcs_hot
      - completed
-     - source stepping
+     - Newton
      - x1_range_v 0.9941, x2_range_v 0.9378
    * - ota_swing
      - ss_bcs_cold
      - completed
-     - gmin stepping
+     - Newton
      - x1_range_v 0.8576, x2_range_v 0.8496
    * - ota_swing
      - ss_wcs_hot
@@ -193,7 +193,7 @@ Crossing runs
      - ff_wcs_hot_temp_-40
      - completed
      - searches
-     - error_pct 0.5825, trim1_code 1, trim2_code 1
+     - error_pct 0.583, trim1_code 1, trim2_code 1
    * - rc
      - ff_wcs_hot_temp_125
      - completed
@@ -213,12 +213,12 @@ Crossing runs
      - ss_bcs_cold_temp_125
      - completed
      - searches
-     - error_pct 2.424, trim1_code 7, trim2_code 7
+     - error_pct 2.423, trim1_code 7, trim2_code 7
    * - rc
      - ss_bcs_cold_temp_27
      - completed
      - searches
-     - error_pct 0.9946, trim1_code 7, trim2_code 7
+     - error_pct 0.9948, trim1_code 7, trim2_code 7
    * - rc
      - ss_wcs_hot_temp_-40
      - completed
@@ -242,12 +242,12 @@ Crossing runs
    * - tap_sign
      - ff_wcs_hot
      - completed
-     - source stepping
+     - Newton
      - sign_errors 0
    * - tap_sign
      - ss_bcs_cold
      - completed
-     - transient fallback
+     - Newton
      - sign_errors 0
    * - tap_sign
      - ss_wcs_hot
