@@ -67,7 +67,7 @@ Stops at vrefp on a clock edge, again
    Symptom: with the new cell, dc transfer runs still stopped with "timestep too small" at vrefp on a rising clock edge: at cycle 124 at tt and cycle 210 at slow_cold (0.8 FS), at the first edge after reset at slow_cold (-0.8 FS), and in gear runs of the modulator at cycles 19 and 72. Each case stopped again when rerun. With the first cell, reltol of 3e-4, the KLU solver, a pivot tolerance of 0.1, rshunt of 1e12 ohm, itl4 of 100, other reference impedances and decoupling, and a clock without breakpoints had each only moved the stop. Tried with the new cell, each on one stopping case: gear instead of trapezoidal steps (passed one case, stopped another), the reference inverters' n-well on vdd instead of vrefp (kept), an ideal bias divider (stopped earlier), 1 ohm and 1 pF at the reference, no compensation resistors and no short (each passed its case). Cause: two crowbar paths from vrefp to vrefn at every rising edge, in all four cells at once. The shorting switch closes while the transmission gates open, and at 16 um it carried milliamperes through both gates for a few tens of ps. The reference inverters, driven by data buffers of 1.2 and 2.5 um from 66 um of gate, conducted from vrefp to vrefn for most of a nanosecond. Fix: shorting switches of 8 um and data buffers four times wider. Stops still came in about one 290-cycle run in four, always at the start of a rising clock edge, with every node quiet and inside its range at the last accepted point; a breakpoint-free clock moved them to the same phase of the clock, and reltol of 3e-4 stopped at the same instant as 1e-3. One deterministic case ran through with 5 fF on the comparator's tail node, and also with rshunt of 1e9 ohm. In precharge that tail node is held only by the leakage of the input pair and the clocked device, and the schematic had no wire load on it, nor on the series nodes of the latch's NAND stacks. Fix, partial: estimated wire loads of 5 fF on the tail and 1 fF on each series node, and rshunt of 1e9 ohm in the whole-circuit benches (0.6 nA at the common mode). Status: open here, found in the next entry. Another case at tt and -0.8 FS still stopped at cycle 69. Note that vrefp is the first node of the matrix that no source fixes, so ngspice names it whenever a step fails as a whole; the device whose evaluation breaks the step at the clock edge has not been found. On the stopping case at tt and 0 FS (cycle 15), a few fF added in any one of five cells (flip-flop, switch cell, clock buffer, comparator, inverter) let it run through, so each stop is a rare point of the step sequence at a clock edge (about one edge in a thousand at tt) rather than one node. The stops are deterministic, so the rows that they void are listed as open with the runs that stopped. The weaker short lets the pulse come out 0.1 to 0.3 ns longer than half a period, the charge of ap and an leaking into the summing nodes before the short equalises them, a DAC gain of +0.5% at slow_cold that the dc transfer rows absorb. A short that closes only after the gates have opened, and reference inverters with separate gate drives, would remove the overlap altogether.
 
 Stops at vrefp on a clock edge, cause
-   Symptom: the stops of the two entries above, each at the start of a rising clock edge. Cause: the bench's pulse clock and two habits of ngspice. The pulse source finds its place in the period with floor((t - td)/period), and a rising edge starts a period, so rounding sometimes gives one period too few; at the edge of cycle 15 it put itself 2.6e-23 s before the end of the period, asked for a breakpoint that close, which is ignored as the present time, and left the end of the rise out of the breakpoint list for the next step. That step is a tenth of the 2 ns ceiling and crosses the whole 200 ps edge at once, where the other edges start with 20 ps; at tt and 0 FS, 4 of the first 20 rising edges took it. Most such steps still converge. At cycle 15 Newton did not: clock buffer, flip-flop and comparator nodes swung by volts from the second iteration and by tens of volts from the twelfth, one node reached 19 kV at the 34th and every unknown was NaN from the 37th. The PSP devices, loaded through OSDI, evaluate each retry at the last iterate rather than at the last accepted point, so every retry at a smaller step began from NaN until the minimum step was reached. vrefp is named only because it is the first node that the convergence test reads. Which edges round down depends on the sum of all earlier steps, which is why a few fF anywhere moved the stop. Fix: the clock of the whole-circuit benches is a repeating pwl with the same edges, whose period wraps in the middle of the low phase, where a lost breakpoint costs nothing; every rising edge now starts with a 20 ps step, and the tt runs at 0 and -0.8 FS, mismatch samples 1 to 5 at -0.8 FS and the tt start-up run complete. At 0.8 FS and tt, where the pulse clock also completed, both clocks give the same 290 bits.
+   Symptom: the stops of the two entries above, each at the start of a rising clock edge. Cause: the bench's pulse clock and two habits of ngspice. The pulse source finds its place in the period with floor((t - td)/period), and a rising edge starts a period, so rounding sometimes gives one period too few; at the edge of cycle 15 it put itself 2.6e-23 s before the end of the period, asked for a breakpoint that close, which is ignored as the present time, and left the end of the rise out of the breakpoint list for the next step. That step is a tenth of the 2 ns ceiling and crosses the whole 200 ps edge at once, where the other edges start with 20 ps; at tt and 0 FS, 4 of the first 20 rising edges took it. Most such steps still converge. At cycle 15 Newton did not: clock buffer, flip-flop and comparator nodes swung by volts from the second iteration and by tens of volts from the twelfth, one node reached 19 kV at the 34th and every unknown was NaN from the 37th. The PSP devices, loaded through OSDI, evaluate each retry at the last iterate rather than at the last accepted point, so every retry at a smaller step began from NaN until the minimum step was reached. vrefp is named only because it is the first node that the convergence test reads. Which edges round down depends on the sum of all earlier steps, which is why a few fF anywhere moved the stop. Fix: the clock of the whole-circuit benches is a repeating pwl with the same edges, whose period wraps in the middle of the low phase, where a lost breakpoint costs nothing; every rising edge now starts with a 20 ps step, and the tt runs at 0 and -0.8 FS, mismatch samples 1 to 5 at -0.8 FS and the tt start-up run complete. At 0.8 FS and tt, where the pulse clock also completed, both clocks give the same 290 bits. In the CI rehearsal of commit 309b312 every one of the 31 dc transfer runs, the three start-up runs, the supply run and the 2,113-cycle modulator run completed. The short block benches with a clock (comparator, dac_taps, tap_sign) keep their pulse sources, and each of them completes at every corner and crossing.
 
 Tap spread of 0.62% with 1 um units
    Symptom: the drawn DAC core's tap spread row (max minus min of the four tap resistances over their mean, 8 mismatch samples) gave 0.34 to 0.62% against 0.2%. Cause: the kit's mismatch model gives a 1 um by 12.2 um rppd about 0.6% sigma. Fix: units of 4 um by 49.1 um, 0.050 to 0.135% on the extracted core. The core grows from 5,600 to 28,500 um^2.
