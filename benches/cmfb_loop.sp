@@ -184,17 +184,15 @@ xquant_b vdd 0 clk x2p_b x2n_b q_b qb_b rst comparator
 idrive1 s1n_b s1p_b dc 0
 idrive2 s2n_b s2p_b dc 0
 
-* the OTAs' bias nodes start the solver near their working point, as in the whole-circuit benches,
-* because gmin and source stepping fail on those loops at slow_cold
 * bench nodes of the operating point, so that Newton needs no stepping
 .nodeset v(clk)=0 v(gate1_a)=0.59 v(gate2_a)=0.59 v(ib1_a)={0.42+0.05*slow} v(ib1_b)={0.42+0.05*slow} v(ib2_a)={0.37+0.05*slow}
 .nodeset v(ib2_b)={0.37+0.05*slow} v(ibias_a)={0.36+0.05*slow} v(ibias_b)={0.36+0.05*slow} v(inn)=0.60 v(inp)=0.60 v(q_a)={vdd}
-.nodeset v(q_b)={vdd} v(qb_a)=0 v(qb_b)=0 v(rst)=0 v(rstb)={vdd} v(s1n_a)=0.60
-.nodeset v(s1n_b)=0.60 v(s1p_a)=0.60 v(s1p_b)=0.60 v(s2n_a)=0.59 v(s2n_b)=0.59 v(s2p_a)=0.59
-.nodeset v(s2p_b)=0.59 v(sense1_a)=0.59 v(sense2_a)=0.59 v(sw0_a)=0.59 v(sw0_b)=0.59 v(sw1_a)=0.59
-.nodeset v(sw1_b)=0.59 v(sw2_a)=0.59 v(sw2_b)=0.59 v(sw3_a)=0.59 v(sw3_b)=0.59 v(vcm_a)=0.60
-.nodeset v(vcm_b)=0.60 v(vrefn)=0.20 v(vrefp)=1.00 v(x1n_a)=0.59 v(x1n_b)=0.59 v(x1p_a)=0.59
-.nodeset v(x1p_b)=0.59 v(x2n_a)=0.59 v(x2n_b)=0.59 v(x2p_a)=0.59 v(x2p_b)=0.59
+.nodeset v(q_b)={vdd} v(qb_a)=0 v(qb_b)=0 v(rst)=0 v(rstb)={vdd} v(sense1_a)=0.59
+.nodeset v(sense2_a)=0.59 v(sw0_a)=0.59 v(sw0_b)=0.59 v(sw1_a)=0.59 v(sw1_b)=0.59 v(sw2_a)=0.59
+.nodeset v(sw2_b)=0.59 v(sw3_a)=0.59 v(sw3_b)=0.59 v(vcm_a)=0.60 v(vcm_b)=0.60 v(vrefn)=0.20
+.nodeset v(vrefp)=1.00
+* the OTAs' bias nodes start the solver near their working point, as in the whole-circuit benches,
+* because gmin and source stepping fail on those loops at slow_cold
 .param slow={max(0, (1.2 - vdd)/0.12)}
 .nodeset v(xota1_a.tail)={0.30-0.07*slow} v(xota1_a.vc)={0.81-0.05*slow} v(xota1_a.pb)={0.53-0.14*slow} v(xota1_a.ap)={0.47-0.12*slow}
 .nodeset v(xota1_a.an)={0.47-0.12*slow} v(xota1_a.ctail)={0.30-0.07*slow} v(xota1_a.cmc)={0.61-0.16*slow} v(xota1_a.cmd)={0.59-0.15*slow}

@@ -80,8 +80,8 @@ xrgp x2p s1n 0 rppd w=1e-6 l={rg_l} m=1 b=0
 xrgn x2n s1p 0 rppd w=1e-6 l={rg_l} m=1 b=0
 xquant vdd 0 clk x2p x2n q qb rst comparator
 
-* operating point's first guess, as Newton from zero fails and only the transient fallback
-* finds it; OTA bias nodes follow the supply from tt to slow_cold
+* operating point's first guess, as Newton from zero fails here and only source stepping or
+* the transient fallback finds it; the OTA bias nodes follow the supply from tt to slow_cold
 .param slow={max(0, (1.2 - vdd)/0.12)}
 .nodeset v(clk)=0 v(g1n)=0.60 v(g1p)=0.60 v(ib1)={0.42+0.05*slow} v(ib2)={0.37+0.05*slow} v(ibias)={0.36+0.05*slow}
 .nodeset v(inn)=0.60 v(inp)=0.60 v(q)={vdd} v(qb)=0 v(rst)=0 v(rstb)={vdd}

@@ -46,8 +46,8 @@ xr2p in2p s2p 0 rppd w=1e-6 l={r12_l} m=1 b=0
 xr2n in2n s2n 0 rppd w=1e-6 l={r12_l} m=1 b=0
 xint2 vdd 0 ib2 vcm s2p s2n x2p x2n rstb t20 t21 t22 t20b t21b t22b integ2
 
-* operating point's first guess, as Newton from zero fails and only the transient fallback
-* finds it; OTA bias nodes follow the supply from tt to slow_cold
+* operating point's first guess, as Newton from zero fails here and only source stepping or
+* the transient fallback finds it; the OTA bias nodes follow the supply from tt to slow_cold
 .param slow={max(0, (1.2 - vdd)/0.12)}
 .nodeset v(ib1)={0.42+0.05*slow} v(ib2)={0.37+0.05*slow} v(ibias)={0.36+0.05*slow} v(in1n)=0.50 v(in1p)=0.70 v(in2n)=0.58
 .nodeset v(in2p)=0.62 v(rstb)=0 v(s1n)=0.59 v(s1p)=0.59 v(s2n)=0.59 v(s2p)=0.59

@@ -86,8 +86,8 @@ xqloadc vdd vss ck x2cp x2cn qc qcb rst comparator
 xquant vdd vss ck x2p x2n q qb rst comparator
 xqload q qbuf vdd vss inv
 
-* operating point's first guess, as Newton from zero fails and only the transient fallback
-* finds it; OTA bias nodes follow the supply from tt to slow_cold
+* operating point's first guess, as Newton from zero fails here and only source stepping or
+* the transient fallback finds it; the OTA bias nodes follow the supply from tt to slow_cold
 .param slow={max(0, (1.2 - vdd)/0.12)}
 .nodeset v(c2n)=0.58 v(c2p)=0.58 v(ck)=0 v(ckb)={vdd} v(clk)=0 v(d0)=0
 .nodeset v(d1)=0 v(d2)=0 v(d3)=0 v(en)=0 v(enb)={vdd} v(ib1)={0.42+0.05*slow}

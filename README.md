@@ -35,7 +35,7 @@ The input resistors and the FIR tap resistors are drawn as one common-centroid a
 | bs | output | CMOS | bitstream, 1 is positive, valid 3 ns after the rising edge |
 ## Results
 
-Figures from the CI rehearsal of commit 309b312 on a clean clone (`.ci/run` with an empty HOME on 8 cores, the stress runs beside it at the lowest priority). Every transistor row runs on the schematic leaf cells with the kit's junction areas and estimated wire loads, and on the extracted netlists of the drawn OTA1 and DAC core wherever a bench instantiates them; the common-mode loop margins are measured on bench copies of the OTA schematics that break the loop at the sense gate. No figure comes from the real-number model, which is not built. The value is the worst over the corners and points that the row covers, and every whole-circuit run of the rehearsal completed.
+Figures from the CI rehearsal of commit 309b312 on a clean clone (`.ci/run` with an empty HOME on 8 cores, the stress runs beside it at the lowest priority). The circuits, benches and configurations of that commit are those of the present one; later commits changed only documents, comments, the order of a few bench nodesets and the generator line of the sweep tables. Every transistor row runs on the schematic leaf cells with the kit's junction areas and estimated wire loads, and on the extracted netlists of the drawn OTA1 and DAC core wherever a bench instantiates them; the common-mode loop margins are measured on bench copies of the OTA schematics that break the loop at the sense gate. No figure comes from the real-number model, which is not built. The value is the worst over the corners and points that the row covers, and every whole-circuit run of the rehearsal completed.
 
 | row | figure | limit | value | corner | source |
 |---|---|---|---|---|---|
@@ -81,7 +81,7 @@ The tightest row is dc_transfer at slow_cold. There the DAC is about 1.2% strong
 
 At 0 FS the corrected error is the offset; for a mismatch sample the mean of its two values is its offset. At the other inputs the value also holds the gain error. The trim codes in `spice/trim.spice` are those that `make trim` chose at 27 C (rerun on commit 52e7bab, which wrote the same codes).
 
-Outside CI, `make stress` ran twenty whole-circuit dc transfer runs at tt and slow_cold over plus and minus 0.8 FS, eight of them with mismatch samples (the stress table, commit 309b312). All twenty completed, within 1.25% FS, with no tap error and every operating point by plain Newton. `make crossings` ran each block's shortest bench and a dc transfer run at 0.8 FS at the crossings of the specification's ranges (the crossing table, same commit). Every dc transfer run there completed within 1.1% FS. OTA1's gain at ff, 1.08 V and 125 C (59.6 dB) and the integrators' linear range at 1.08 V and 125 C (0.65 to 0.70 V against the 0.8 V of rows x1_range and x2_range) are missed there and listed in `signoff/pending`. Both tables list every stop and every operating-point fallback.
+Outside CI, `make stress` ran twenty whole-circuit dc transfer runs at tt and slow_cold over plus and minus 0.8 FS, eight of them with mismatch samples (the stress table, commit 309b312, schematic leaves with the extracted OTA1 and core). All twenty completed, within 1.25% FS, with no tap error and every operating point by plain Newton. `make crossings` ran each block's shortest bench and a dc transfer run at 0.8 FS at the crossings of the specification's ranges (the crossing table, same commit and sources). Every dc transfer run there completed within 1.1% FS. OTA1's gain at ff, 1.08 V and 125 C (59.6 dB) and the integrators' linear range at 1.08 V and 125 C (0.65 to 0.70 V against the 0.8 V of rows x1_range and x2_range) are missed there and listed in `signoff/pending`. Both tables list every stop and every operating-point fallback.
 
 ![Spectrum of the modulator bench at tt](doc/spectrum_tt.png)
 
@@ -117,7 +117,7 @@ The cost of a whole-circuit run is counted as MOS devices times Newton iteration
 | fast_hot, 0.4 FS | 104 | 24 | 3.60 | 459 | 118,000 | 1.51 s |
 | fast_hot, 0.8 FS | 93 | 18 | 3.56 | 397 | 102,000 | 1.33 s |
 
-The counts come from the `rusage` figures of the CI rehearsal's run logs (commit 309b312), 294 clock cycles a run. The CPU seconds were taken with eight simulations sharing the 8 cores and read more than one run alone takes (1.07 s a cycle at tt, 0.4 FS, for a 28-cycle run on a quiet machine). The budget of 60,000 is missed by a factor of about two after three recorded attempts (design notes), where a profile of the time steps places the cost. The rehearsal of `.ci/run` took 94 minutes on 8 cores (the stress runs beside it at the lowest priority), with the 2,113-cycle modulator run (64 minutes of its own) as its tail. That is over the 30-minute aim, and a 2-core machine would not finish it within the 120 minutes that CI allows; both are listed in `signoff/pending`.
+The counts come from the `rusage` figures of the CI rehearsal's run logs (commit 309b312, schematic leaves with the extracted OTA1 and core), 294 clock cycles a run. The CPU seconds were taken with eight simulations sharing the 8 cores and read more than one run alone takes (1.07 s a cycle at tt, 0.4 FS, for a 28-cycle run of the same deck of commit 43d29fb on a quiet machine). The budget of 60,000 is missed by a factor of about two after three recorded attempts (design notes), where a profile of the time steps places the cost. The rehearsal of `.ci/run` took 94 minutes on 8 cores (the stress runs beside it at the lowest priority), with the 2,113-cycle modulator run (64 minutes of its own) as its tail. That is over the 30-minute aim, and a 2-core machine would not finish it within the 120 minutes that CI allows; both are listed in `signoff/pending`.
 
 ## Files
 
