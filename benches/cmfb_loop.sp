@@ -224,15 +224,29 @@ let common1_op = (v(x1p_b)+v(x1n_b))/2
 let common2_op = (v(x2p_b)+v(x2n_b))/2
 
 * output common mode against differential swing over the state range, 0.5 V differential;
-* a sweep that falls short of the range gives no figure
-dc idrive2 -40u 40u 2u
-set sweep1 = $curplot
+* each sweep runs outward from zero drive in two halves, so that every point starts from its
+* converged neighbour and none needs a cold solve at full swing; a half that falls short of the
+* range gives no figure
+dc idrive2 0 40u 2u
+set sweep1p = $curplot
 let swing1 = v(x1p_b)-v(x1n_b)
 let inside1 = abs(swing1) le 0.5
 let reach1_v = vecmax(abs(swing1))
 let cm1_shift_mv = 1000*vecmax(abs((v(x1p_b)+v(x1n_b))/2-{$opplot}.common1_op)*inside1)
-dc idrive1 -0.6u 0.6u 0.03u
-set sweep2 = $curplot
+dc idrive2 0 -40u -2u
+set sweep1n = $curplot
+let swing1 = v(x1p_b)-v(x1n_b)
+let inside1 = abs(swing1) le 0.5
+let reach1_v = vecmax(abs(swing1))
+let cm1_shift_mv = 1000*vecmax(abs((v(x1p_b)+v(x1n_b))/2-{$opplot}.common1_op)*inside1)
+dc idrive1 0 0.6u 0.03u
+set sweep2p = $curplot
+let swing2 = v(x2p_b)-v(x2n_b)
+let inside2 = abs(swing2) le 0.5
+let reach2_v = vecmax(abs(swing2))
+let cm2_shift_mv = 1000*vecmax(abs((v(x2p_b)+v(x2n_b))/2-{$opplot}.common2_op)*inside2)
+dc idrive1 0 -0.6u -0.03u
+set sweep2n = $curplot
 let swing2 = v(x2p_b)-v(x2n_b)
 let inside2 = abs(swing2) le 0.5
 let reach2_v = vecmax(abs(swing2))
@@ -283,16 +297,37 @@ let pm2_deg = 180+phase2_deg-360*ceil(phase2_deg/360)
 let ugf1_mhz = ugf1_hz/1e6
 let ugf2_mhz = ugf2_hz/1e6
 
-let cm1_shift_mv = {$sweep1}.cm1_shift_mv
-let cm2_shift_mv = {$sweep2}.cm2_shift_mv
-let reach1_v = {$sweep1}.reach1_v
-let reach2_v = {$sweep2}.reach2_v
+* the larger shift and the shorter reach of the two halves
+let shift1p = {$sweep1p}.cm1_shift_mv
+let shift1n = {$sweep1n}.cm1_shift_mv
+let shift2p = {$sweep2p}.cm2_shift_mv
+let shift2n = {$sweep2n}.cm2_shift_mv
+let reach1p = {$sweep1p}.reach1_v
+let reach1n = {$sweep1n}.reach1_v
+let reach2p = {$sweep2p}.reach2_v
+let reach2n = {$sweep2n}.reach2_v
+let cm1_shift_mv = shift1p
+if shift1n > shift1p
+  let cm1_shift_mv = shift1n
+end
+let cm2_shift_mv = shift2p
+if shift2n > shift2p
+  let cm2_shift_mv = shift2n
+end
+let reach1_v = reach1p
+if reach1n < reach1p
+  let reach1_v = reach1n
+end
+let reach2_v = reach2p
+if reach2n < reach2p
+  let reach2_v = reach2n
+end
 if reach1_v < 0.5
-  echo cmfb_loop: the sweep of x1 falls short of 0.5 V
+  echo cmfb_loop: a half sweep of x1 falls short of 0.5 V
   let cm1_shift_mv = 1e6
 end
 if reach2_v < 0.5
-  echo cmfb_loop: the sweep of x2 falls short of 0.5 V
+  echo cmfb_loop: a half sweep of x2 falls short of 0.5 V
   let cm2_shift_mv = 1e6
 end
 let copy1_offset_mv = {$opplot}.copy1_offset_mv

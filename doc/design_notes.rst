@@ -84,6 +84,9 @@ OTA in resistive unity feedback latched at slow_cold
 Block benches held by the transient fallback
    Symptom: in a clean-clone CI run the planted Miller-capacitor fault of OTA1 gave no phase margin at slow_cold, because ngspice found no operating point ("Transient op failed, timestep too small"), so the fault did not register as caught. The ota1_loop, ota2_loop, cmfb_loop, noise, tap_sign and ota_swing benches reached their operating points only by source stepping or by the transient fallback at every corner. Cause: Newton started from zero on the bias loops of both OTAs, the comparator's latch and the closed modulator loop, and only the nodesets of the whole-circuit benches gave it a start. Fix: each block bench carries nodesets of its own nodes and of the OTA bias nodes, following the supply as in the reset state. All six benches now converge by plain Newton at tt, slow_cold and fast_hot with unchanged figures, and the Miller fault reads -24.7 to -17.7 degrees at the three corners (signoff sim on a patched copy, extracted OTA1).
 
+Common-mode sweep of the faulted OTA2 lost at slow_cold
+   Symptom: in the CI run of commit 3dea8ec the planted fault cmfb_sense_one_side gave no cm2_cm_shift at slow_cold ("Transient op failed, timestep too small"), so the fault did not register as caught. Cause: the cmfb_loop bench swept each drive current from one end of its range to the other, so the first point of each sweep needed a cold solve at full swing. With one-sided sensing the faulted OTA2's output stage sits near the rail there, Newton and all its fallbacks failed at sweep points near -0.6 uA, and the result had hung on the nodesets' third digit (the clean bench converged either way). Fix: each sweep runs outward from zero drive in two halves, so every point starts from its converged neighbour; the figure is the larger shift of the two halves and a half that falls short of 0.5 V gives none. The clean and faulted benches now converge with no stepping at tt, slow_cold and fast_hot: clean cm shifts 0.013/0.016, 0.005/0.005 and 0.116/0.179 mV as before, faulted cm2 shift 240.4, 241.9 and 236.0 mV (signoff sim, schematic, extracted DAC core).
+
 Extracted OTA1 and DAC core too costly to simulate
    Symptom: a 44-cycle whole-circuit run at tt took 155 s with Magic's flat extractions of OTA1 and the DAC core, with 17,107 fill-in non-zeroes against 2,148 on the schematics. Cause: OTA1 was written finger by finger (298 transistors where the schematic has 22), and about 900 coupling capacitors tied the DAC core's nets together. Fix: the project's own extraction merges the fingers of each schematic device into one instance of its total width with the summed junction areas, lumps coupling capacitors below 1 fF (all of them in the DAC core) to vss at both ends, and leaves out the resistor bodies' capacitance, which the rppd model holds itself. The run then costs what the schematics cost, and the OTA1 phase margin moves by 0.1 to 0.5 degree.
 
