@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who saw only the specification and the plan, and a second reading added cases S1 to S3. Each of those cases was worked through by hand or with a behavioural loop. Cases F1 to F6 come from a review of the first transistor-level cut, read from its netlists and from the logs of a full sign-off run. The last column says whether the covering test or run has been made on the circuit.
+The plan was reviewed before design by reviewers who saw only the specification and the plan, and a second reading added cases S1 to S3. Each of those cases was worked through by hand or with a behavioural loop. Cases F1 to F6 come from a review of the first transistor-level cut, read from its netlists and from the logs of a full sign-off run. Case F7 comes from the sign-off report of a CI run of the converging circuit (commit 77143fb). The last column says whether the covering test or run has been made on the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - serious
      - States scaled to 0.5 V differential (a1 = 0.11, a1 a2 = 0.06), DAC shorted and taps cleared during reset.
      - x1 and x2 peaks printed by dctransfer; startup
-     - yes; rows x1_peak and x2_peak hold the peaks below the range that rows x1_range and x2_range guard
+     - yes; rows x1_peak, x2_peak and their mismatch twins hold the peaks of every dc transfer run below the range that rows x1_range and x2_range guard
    * - R6
      - The transistor rows need about 15,000 clock cycles; at 0.3 s a cycle that is 75 minutes of CPU with the 2048-cycle run as a serial tail.
      - serious
@@ -89,8 +89,8 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - A hold race from the SR latch into the first flip-flop makes the taps d0, d0, d1, d2. The DC gain and the bitstream mean are unchanged, so no row that reads only the mean sees it, while the NTF and the jitter averaging are lost.
      - serious
      - Every dctransfer run compares d1, d2 and d3 with the previous cycle's d0, d1 and d2 (row tap_order), and the dac_taps bench prints the first flip-flop's hold margin at every corner (row ff1_hold_margin).
-     - tap_order, ff1_hold_margin
-     - yes, every corner
+     - tap_order, tap_order_mismatch, ff1_hold_margin
+     - yes, every corner, input and mismatch sample
    * - S2
      - The OTA1 rows are to be judged extracted, but the plan draws only the DAC core, so an OTA with 56 degrees in its schematic passes although wiring at its internal nodes could take it below 55.
      - serious
@@ -139,4 +139,9 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - The loops are cut at the gate of the sense transistor with Tian's injections on bench copies of the OTAs. The cut showed 31 to 34 degrees in OTA2 and 45 degrees in OTA1, both mended with 16 um sense capacitors. The output common-mode shift under a 0.5 V differential swing is a row of its own.
      - cmfb1_phase_margin, cmfb2_phase_margin, cmfb1_cm_shift, cmfb2_cm_shift; planted fault cmfb_sense_one_side
      - yes, every corner
-
+   * - F7
+     - Rows tap_order, x1_peak, x2_peak and operating_point said "every dc transfer run" but read only the three runs at the deck's default input of 0 FS, where x2 peaks at 0.22 V; the runs at 0.8 FS, which peak at 0.68 V, and the mismatch runs were printed but judged by no row.
+     - serious
+     - The four rows read every input from -0.8 to 0.8 FS at every corner, and twins tap_order_mismatch, x1_peak_mismatch, x2_peak_mismatch and operating_point_mismatch read the mismatch runs of dc_transfer_mismatch. The three default-input runs, copies of the 0 FS runs, are no longer made.
+     - tap_order, x1_peak, x2_peak, operating_point and their mismatch twins
+     - yes, every corner, input and mismatch sample
