@@ -87,6 +87,9 @@ Block benches held by the transient fallback
 Common-mode sweep of the faulted OTA2 lost at slow_cold
    Symptom: in the CI run of commit 3dea8ec the planted fault cmfb_sense_one_side gave no cm2_cm_shift at slow_cold ("Transient op failed, timestep too small"), so the fault did not register as caught. Cause: the cmfb_loop bench swept each drive current from one end of its range to the other, so the first point of each sweep needed a cold solve at full swing. With one-sided sensing the faulted OTA2's output stage sits near the rail there, Newton and all its fallbacks failed at sweep points near -0.6 uA, and the result had hung on the nodesets' third digit (the clean bench converged either way). Fix: each sweep runs outward from zero drive in two halves, so every point starts from its converged neighbour; the figure is the larger shift of the two halves and a half that falls short of 0.5 V gives none. The clean and faulted benches now converge with no stepping at tt, slow_cold and fast_hot: clean cm shifts 0.013/0.016, 0.005/0.005 and 0.116/0.179 mV as before, faulted cm2 shift 240.4, 241.9 and 236.0 mV (signoff sim, schematic, extracted DAC core).
 
+Extracted netlists differed from run to run
+   Symptom: in the CI rehearsal of commit 84a6757 the dc transfer run at fast_hot and -0.8 FS stopped at 3.063 us ("Timestep too small ... trouble with node vrefp"), where the rehearsal of commit 77143fb, with the same circuit and bench, had completed it. Cause: Magic writes its coupling capacitors in an order that changes from run to run, and the project's extraction summed the small couplings that it lumps to vss in that order, so three capacitors of the DAC core came out different in their sixth digit in each build. The whole-circuit transient is sensitive enough to such a change that a run can meet the stop that the clock change had made rare (see the stops at vrefp above). Fix: the extraction sums with math.fsum, whose result does not depend on the order, and merges MOS fingers in name order, so both extracted netlists are the same in every build (two Magic runs whose outputs differ in order gave identical netlists). Status of the stop itself: open. It is the same divergence to NaN as before, now at about 0.4 ns after a rising clock edge, as the comparator decides, and it is listed in signoff/pending under transient_stop.
+
 Extracted OTA1 and DAC core too costly to simulate
    Symptom: a 44-cycle whole-circuit run at tt took 155 s with Magic's flat extractions of OTA1 and the DAC core, with 17,107 fill-in non-zeroes against 2,148 on the schematics. Cause: OTA1 was written finger by finger (298 transistors where the schematic has 22), and about 900 coupling capacitors tied the DAC core's nets together. Fix: the project's own extraction merges the fingers of each schematic device into one instance of its total width with the summed junction areas, lumps coupling capacitors below 1 fF (all of them in the DAC core) to vss at both ends, and leaves out the resistor bodies' capacitance, which the rppd model holds itself. The run then costs what the schematics cost, and the OTA1 phase margin moves by 0.1 to 0.5 degree.
 

@@ -7,6 +7,7 @@ and m copies share theirs. Resistor and capacitor units stay apart for the same 
 usage: extract_netlist.py MAGIC_SPICE SCHEMATIC_SPICE OUT_SPICE
 """
 
+import math
 import re
 import sys
 from collections import defaultdict
@@ -170,6 +171,9 @@ def merge_mos(fingers):
         groups[key].append(finger)
     merged = []
     for key, members in groups.items():
+        # fingers in name order, so that the merged device's orientation and sums do not depend
+        # on the order in which Magic writes them
+        members.sort(key=lambda finger: (finger.name, finger.nodes))
         drain, source = members[0].nodes[0], members[0].nodes[2]
         total = {"w": 0.0, "ng": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
         for finger in members:
@@ -233,11 +237,13 @@ def lump(capacitors, connected, ground, lump_below):
     A floating node is a resistor body, whose capacitance to vss the kit's resistor model holds
     already; what couples a net to it is kept as that net's capacitance to vss.
     """
-    capacitance = defaultdict(float)
-    dropped = 0.0
+    # contributions are summed with fsum, whose result does not depend on the order in which
+    # Magic happens to write its coupling capacitors, so the netlist is the same on every run
+    parts = defaultdict(list)
+    dropped_parts = []
 
     def add(first, second, value):
-        capacitance[tuple(sorted((first, second)))] += value
+        parts[tuple(sorted((first, second)))].append(value)
 
     for capacitor in capacitors:
         first, second = capacitor.nodes
@@ -249,13 +255,14 @@ def lump(capacitors, connected, ground, lump_below):
             if real and real[0] != ground:
                 add(real[0], ground, value)
             else:
-                dropped += value
+                dropped_parts.append(value)
         elif ground in real or value >= lump_below:
             add(first, second, value)
         else:
             add(first, ground, value)
             add(second, ground, value)
-    return capacitance, dropped
+    capacitance = {pair: math.fsum(values) for pair, values in sorted(parts.items())}
+    return capacitance, math.fsum(dropped_parts)
 
 
 def engineering(value, unit):
