@@ -123,3 +123,20 @@ def test_open_net_fails():
         "C4 xm2.G vss 0", "C4 xm2.G vss 0\nX9 xm2.D0 xm2.G vss vss sg13_lv_nmos w=1u l=2u")
     with pytest.raises(extract_netlist.NetlistError, match="open"):
         extract_netlist.rewrite(opened, SCHEMATIC)
+
+
+def test_lumped_capacitance_does_not_depend_on_capacitor_order():
+    # Magic writes its coupling capacitors in an order that changes from run to run; a sum in
+    # that order moves the last bits (0.1 + 0.2 + 0.3 and 0.3 + 0.2 + 0.1 differ in floating point)
+    values = [0.1e-15, 0.2e-15, 0.3e-15, 0.07e-15, 0.011e-15, 0.3e-15, 0.13e-15]
+    capacitors = [extract_netlist.Element(f"C{k}", ["out", "in"], "C", value=value) for k, value in enumerate(values)]
+    capacitors.append(extract_netlist.Element("C9", ["out", "a_1_2#"], "C", value=0.3e-15))
+    capacitors.append(extract_netlist.Element("C10", ["a_1_2#", "a_3_4#"], "C", value=0.7e-15))
+    connected = {"out", "in", "vss"}
+    forward = extract_netlist.lump(capacitors, connected, "vss", 1e-15)
+    backward = extract_netlist.lump(list(reversed(capacitors)), connected, "vss", 1e-15)
+    assert forward == backward
+    # each small coupling lands on both of its nets, and the floating node's share on its net
+    assert abs(forward[0][("out", "vss")] - 1.411e-15) < 1e-21
+    assert abs(forward[0][("in", "vss")] - 1.111e-15) < 1e-21
+    assert abs(forward[1] - 0.7e-15) < 1e-21
