@@ -35,7 +35,7 @@ The input resistors and the FIR tap resistors are drawn as one common-centroid a
 | bs | output | CMOS | bitstream, 1 is positive, valid 3 ns after the rising edge |
 ## Results
 
-Figures from the CI run of commit 77143fb on a clean clone (`.ci/run` with CI=true on 8 cores, 86 minutes); its figures are identical to those of the earlier rehearsal of commit 309b312. Commit 77143fb changed only the order of the cmfb_loop sweeps (the faulted OTA2 now converges at every corner); the commit after it makes rows tap_order, x1_peak, x2_peak and operating_point read every dc transfer run, where they had read the three runs at the deck's default input of 0 FS, and its CI rehearsal is named under ci_time in signoff/pending. Every transistor row runs on the schematic leaf cells with the kit's junction areas and estimated wire loads, and on the extracted netlists of the drawn OTA1 and DAC core wherever a bench instantiates them; the common-mode loop margins are measured on bench copies of the OTA schematics that break the loop at the sense gate. No figure comes from the real-number model, which is not built. The value is the worst over the corners and points that the row covers, and every whole-circuit run of the rehearsal completed.
+Figures from the CI rehearsal of commit 0fa9563 on a clean clone (`.ci/run` with CI=true on 8 cores, 69 minutes), with the same figures as the earlier runs of commits 309b312 and 77143fb; the commit after it adds a test of the extraction and names this run here. In that rehearsal rows tap_order, x1_peak, x2_peak and operating_point, and their mismatch twins, read every dc transfer run, and the extracted netlists were those that every build now gives. Every transistor row runs on the schematic leaf cells with the kit's junction areas and estimated wire loads, and on the extracted netlists of the drawn OTA1 and DAC core wherever a bench instantiates them; the common-mode loop margins are measured on bench copies of the OTA schematics that break the loop at the sense gate. No figure comes from the real-number model, which is not built. The value is the worst over the corners and points that the row covers, and every whole-circuit run of the rehearsal completed.
 
 | row | figure | limit | value | corner | source |
 |---|---|---|---|---|---|
