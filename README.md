@@ -35,7 +35,7 @@ The input resistors and the FIR tap resistors are drawn as one common-centroid a
 | bs | output | CMOS | bitstream, 1 is positive, valid 3 ns after the rising edge |
 ## Results
 
-Figures from the CI rehearsal of commit 0fa9563 on a clean clone (`.ci/run` with CI=true on 8 cores, 69 minutes), with the same figures as the earlier runs of commits 309b312 and 77143fb; the commit after it adds a test of the extraction and names this run here. In that rehearsal rows tap_order, x1_peak, x2_peak and operating_point, and their mismatch twins, read every dc transfer run, and the extracted netlists were those that every build now gives. Every transistor row runs on the schematic leaf cells with the kit's junction areas and estimated wire loads, and on the extracted netlists of the drawn OTA1 and DAC core wherever a bench instantiates them; the common-mode loop margins are measured on bench copies of the OTA schematics that break the loop at the sense gate. No figure comes from the real-number model, which is not built. The value is the worst over the corners and points that the row covers, and every whole-circuit run of the rehearsal completed.
+Figures from the CI rehearsal of commit 0fa9563 on a clean clone (`.ci/run` with CI=true on 8 cores, 69 minutes), with the same figures as the earlier runs of commits 309b312 and 77143fb except function_tt, 64.8 dB where they read 64.6 dB, as the capacitors of the DAC core moved in their sixth digit; the commit after it adds a test of the extraction and names this run here. In that rehearsal rows tap_order, x1_peak, x2_peak and operating_point, and their mismatch twins, read every dc transfer run, and the extracted netlists were those that every build now gives. Every transistor row runs on the schematic leaf cells with the kit's junction areas and estimated wire loads, and on the extracted netlists of the drawn OTA1 and DAC core wherever a bench instantiates them; the common-mode loop margins are measured on bench copies of the OTA schematics that break the loop at the sense gate. No figure comes from the real-number model, which is not built. The value is the worst over the corners and points that the row covers, and every whole-circuit run of the rehearsal completed.
 
 | row | figure | limit | value | corner | source |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ Figures from the CI rehearsal of commit 0fa9563 on a clean clone (`.ci/run` with
 | x1_peak, x2_peak | integrator peaks in the dc transfer runs at every corner and input | at most 0.8 V | 0.49 and 0.68 V | slow_cold at 0.8 FS, tt at -0.8 FS | schematic, extracted OTA1 and core |
 | x1_peak_mismatch, x2_peak_mismatch | the same in the mismatch runs | at most 0.8 V | 0.45 and 0.52 V | tt, samples 5 and 3 at 0.8 FS | schematic, extracted OTA1 and core |
 | operating_point, operating_point_mismatch, operating_point_supply | how the operating point in reset was reached in every dc transfer run and the supply run (0 Newton, 2 source stepping, 3 transient fallback) | at most 2 | 0 | every corner and input, and the mismatch samples | schematic, extracted OTA1 and core |
-| function_tt, operating_point_modulator | SNDR of a -6 dBFS sine over 2048 cycles, and its operating point | at least 60 dB | 64.6 dB, operating point by plain Newton | tt | schematic, extracted OTA1 and core |
+| function_tt, operating_point_modulator | SNDR of a -6 dBFS sine over 2048 cycles, and its operating point | at least 60 dB | 64.8 dB, operating point by plain Newton | tt | schematic, extracted OTA1 and core |
 | ota1_offset (OTA1 alone) | offset referred to the modulator input, sigma of 64 samples | at most 0.15% FS | 0.128% FS | tt | extracted OTA1 |
 | tap_spread (DAC core alone) | spread of the four tap resistances, 8 samples | at most 0.2% | 0.14% | tt | extracted core |
 | sndr_model, jitter_penalty, model_agreement | model rows | 66 dB, 3 dB, 1% FS | not built | | model |
