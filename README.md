@@ -35,7 +35,7 @@ The input resistors and the FIR tap resistors are drawn as one common-centroid a
 | bs | output | CMOS | bitstream, 1 is positive, valid 3 ns after the rising edge |
 ## Results
 
-Figures from the CI rehearsal of commit 0fa9563 on a clean clone (`.ci/run` with CI=true on 8 cores, 69 minutes), with the same figures as the earlier runs of commits 309b312 and 77143fb except function_tt, 64.8 dB where they read 64.6 dB, as the capacitors of the DAC core moved in their sixth digit; the commit after it adds a test of the extraction and names this run here. In that rehearsal rows tap_order, x1_peak, x2_peak and operating_point, and their mismatch twins, read every dc transfer run, and the extracted netlists were those that every build now gives. Every transistor row runs on the schematic leaf cells with the kit's junction areas and estimated wire loads, and on the extracted netlists of the drawn OTA1 and DAC core wherever a bench instantiates them; the common-mode loop margins are measured on bench copies of the OTA schematics that break the loop at the sense gate. No figure comes from the real-number model, which is not built. The value is the worst over the corners and points that the row covers, and every whole-circuit run of the rehearsal completed.
+Figures from the CI rehearsal of commit 0fa9563 on a clean clone (`.ci/run` with CI=true on 8 cores, 69 minutes), with the same figures as the earlier runs of commits 309b312 and 77143fb except function_tt, 64.8 dB where they read 64.6 dB, as the capacitors of the DAC core moved in their sixth digit; the commits after it add a test of the extraction and name this run here. In that rehearsal rows tap_order, x1_peak, x2_peak and operating_point, and their mismatch twins, read every dc transfer run, and the extracted netlists were those that every build now gives. Every transistor row runs on the schematic leaf cells with the kit's junction areas and estimated wire loads, and on the extracted netlists of the drawn OTA1 and DAC core wherever a bench instantiates them; the common-mode loop margins are measured on bench copies of the OTA schematics that break the loop at the sense gate. No figure comes from the real-number model, which is not built. The value is the worst over the corners and points that the row covers, and every whole-circuit run of the rehearsal completed.
 
 | row | figure | limit | value | corner | source |
 |---|---|---|---|---|---|
