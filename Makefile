@@ -1,3 +1,6 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -6,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := build/layout/dac_core.gds build/layout/ota1.gds
 EXTRACTED := build/extracted_own/dac_core.spice build/extracted_own/ota1.spice
 
-.PHONY: all deps netlist layout extracted trim test modulator signoff stress crossings
+.PHONY: all deps netlist layout extracted trim test modulator signoff stress crossings sndr-tt logic flow model-records
 all: netlist layout
 
 deps: build/.deps
@@ -61,12 +64,38 @@ modulator: netlist layout deps
 	signoff sim signoff/sibstream.toml modulator --corner tt --out build/modulator
 	python3 tools/spectrum_plot.py build/modulator build/spectrum.png
 
+logic: deps
+	signoff sim signoff/sibstream.toml logic --out build/logic
+
+flow: deps
+	signoff sim signoff/sibstream.toml flow --out build/flow
+
+# DC transfer from -1 to 1 FS, SNDR against amplitude and against jitter from the model at each corner, with
+# parameters from model bench runs; the transistor points come from the last sign-off run, where there is one
+SIGNOFF_DCTRANSFER := $(wildcard build/signoff/sibstream/spec/dctransfer)
+
+model-records: deps
+	signoff sim signoff/sibstream.toml model --corner tt,slow_cold,fast_hot -j 3 --out build/model-records/bench
+	python3 tools/model_records.py --jobs $(JOBS) --out build/model-records --doc doc \
+	  --params $(foreach corner,tt slow_cold fast_hot,$(corner)=build/model-records/bench/spec/model/$(corner)/params.txt) \
+	  $(if $(SIGNOFF_DCTRANSFER),--transistors $(SIGNOFF_DCTRANSFER)) | tee build/model-records.txt
+
+# four transistor records at tt with the input sine at four phases, about an hour on four cores, beside
+# the model's figure for the same records with the parameters of a model bench run at tt
+sndr-tt: netlist layout deps
+	signoff sim signoff/sibstream.toml modulator --corner tt --at phase_deg=0,90,180,270 -j 4 --out build/sndr-tt
+	signoff sim signoff/sibstream.toml model --corner tt --out build/sndr-tt-model
+	python3 tools/sndr_records.py build/sndr-tt/spec/modulator/tt_phase_deg_* \
+	  --params build/sndr-tt-model/spec/model/tt/params.txt --out build/sndr-tt-model/records | tee build/sndr-tt.txt
+
 signoff: netlist layout deps
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config -j $$(nproc) || exit 1; done
 
-# twenty whole-circuit runs at tt and slow_cold over the input range, eight of them with mismatch, outside CI;
+# twenty whole-circuit runs at tt and slow_cold over the input range, eight of them with mismatch, and the
+# fast_hot run at -0.8 FS that once stopped, with the DAC core's capacitors scaled, outside CI;
 # the table records every stop and every operating-point fallback
 JOBS ?= $(shell nproc)
+STRESS_SCALES := 0.999 1.001 1.002
 
 stress: netlist layout deps
 	rm -rf build/stress
@@ -74,6 +103,11 @@ stress: netlist layout deps
 	-signoff sim signoff/sibstream.toml dctransfer --corner tt --at vin_fs=-0.8,0.8 --samples 2 --seed 3 -j $(JOBS) --out build/stress/tt_mismatch
 	-signoff sim signoff/sibstream.toml dctransfer --corner slow_cold --at vin_fs=-0.62,-0.26,0.1,0.46 --samples 0 -j $(JOBS) --out build/stress/slow_cold
 	-signoff sim signoff/sibstream.toml dctransfer --corner slow_cold --at vin_fs=-0.7,0.7 --samples 2 --seed 4 -j $(JOBS) --out build/stress/slow_cold_mismatch
+	for scale in $(STRESS_SCALES); do python3 tools/scale_caps.py build/extracted_own/dac_core.spice $$scale build/stress_caps/dac_core_x$$scale.spice || exit 1; done
+	for scale in $(STRESS_SCALES); do \
+	  signoff sim signoff/sibstream.toml dctransfer --corner fast_hot --at vin_fs=-0.8 --samples 0 \
+	    -D dac_core_extracted=build/stress_caps/dac_core_x$$scale.spice --out build/stress/fast_hot_caps_x$$scale & \
+	done; wait
 	python3 tools/sweep_report.py build/stress "Stress runs" error_pct offset_corrected_pct x1_peak_v x2_peak_v tap_errors op_method > build/stress.rst; \
 	  status=$$?; cp build/stress.rst doc/stress_table.rst; exit $$status
 

@@ -1,6 +1,6 @@
 * sibstream with its trim pins and output load
 
-.param vin_fs=0 amp_fs=0 fin=0
+.param vin_fs=0 amp_fs=0 fin=0 phase_deg=0
 
 * trim codes
 .include ../spice/trim.spice

@@ -27,8 +27,8 @@ vreset rst_s 0 pwl(0 0 {t_release} 0 {t_release+100p} {vdd})
 rreset rst_s rst_n 50
 
 * differential input through 50 ohm
-vinp inp_s 0 dc {vin_cm+vin_fs/2} sin({vin_cm+vin_fs/2} {amp_fs/2} {fin} {t_release})
-vinn inn_s 0 dc {vin_cm-vin_fs/2} sin({vin_cm-vin_fs/2} {-amp_fs/2} {fin} {t_release})
+vinp inp_s 0 dc {vin_cm+vin_fs/2} sin({vin_cm+vin_fs/2} {amp_fs/2} {fin} {t_release} 0 {phase_deg})
+vinn inn_s 0 dc {vin_cm-vin_fs/2} sin({vin_cm-vin_fs/2} {-amp_fs/2} {fin} {t_release} 0 {phase_deg})
 rinp inp_s inp 50
 rinn inn_s inn 50
 

@@ -9,6 +9,7 @@ sibstream sine at -6 dBFS, 2048 cycles
 .meas tran period param='ts'
 .meas tran record_used param='record'
 .meas tran signal_bin_used param='signal_bin'
+.meas tran phase_used param='phase_deg'
 .control
 save v(bs)
 run
