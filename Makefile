@@ -79,6 +79,8 @@ model-records: deps
 	python3 tools/model_records.py --jobs $(JOBS) --out build/model-records --doc doc \
 	  --params $(foreach corner,tt slow_cold fast_hot,$(corner)=build/model-records/bench/spec/model/$(corner)/params.txt) \
 	  $(if $(SIGNOFF_DCTRANSFER),--transistors $(SIGNOFF_DCTRANSFER)) | tee build/model-records.txt
+	python3 tools/noise_plot.py doc/noise_density.png \
+	  $(foreach corner,tt slow_cold fast_hot,$(corner)=build/model-records/bench/spec/model/$(corner)/noise.txt)
 
 # four transistor records at tt with the input sine at four phases, about an hour on four cores, beside
 # the model's figure for the same records with the parameters of a model bench run at tt

@@ -84,6 +84,7 @@ def main():
         for name, value in parameters.items():
             print(f"param_{name} = {value:.6g}")
         print(f"pulse_ns = {extra['pulse_ns']:.6g}")
+        print(f"pulse_error_ps = {abs(extra['pulse_ns'] - parameters['ts_ns'] / 2) * 1e3:.4g}")
 
         binary = model.build(folder / "model")
         built = time.monotonic()
