@@ -47,3 +47,9 @@ def test_garbled_or_unknown_input_fails(tmp_path):
     values = results_table.read_values(CASES / "results_values.csv")
     with pytest.raises(results_table.TableError):
         results_table.table(values, {"dc_transfer": ROWS["dc_transfer"]}, "run X")
+
+
+def test_markdown_table_holds_the_same_worst_values():
+    text = results_table.markdown(results_table.read_values(CASES / "results_values.csv"), ROWS, "run X")
+    assert "| dc_transfer | at most 2 % FS | 0.4688 | 1.875 |  | extracted |" in text
+    assert "| ota1_phase_margin | at least 55 deg | 61.2 | 59 | 56.9 | extracted |" in text
