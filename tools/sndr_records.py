@@ -47,18 +47,25 @@ def record_phase(phase_deg, signal_bin, record):
     return (2 * math.pi * frequency * start + math.radians(phase_deg)) % (2 * math.pi)
 
 
-def model_rows(parameters_path, phases, signal_bin, record, amplitude, folder):
-    """Model records at the same input, jitter-free and noiseless like a transient run, after a settling record."""
+def model_rows(parameters_path, phases, signal_bin, record, amplitude, folder, seeds=1, noise=False):
+    """Model records at the same input phases after a settling record, jitter-free like a transient run.
+
+    Without noise the model is as quiet as the transistors; with its measured noise, each seed starts a
+    different trajectory, which shows how far one set of short records can fall from the mean.
+    Rows are ordered seed, phase.
+    """
     import model
 
     values = model.read_parameters(parameters_path)
-    values["noise_nv_rthz"] = 0.0
-    quiet = Path(folder) / "params_quiet.txt"
-    model.write_parameters(quiet, values, comment="noise set to zero, as in a transistor transient")
+    if not noise:
+        values["noise_nv_rthz"] = 0.0
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    used = Path(folder) / ("params_noise.txt" if noise else "params_quiet.txt")
+    model.write_parameters(used, values, comment="noise as measured" if noise else "noise set to zero, as in a transistor transient")
     binary = model.build(Path(folder) / "model")
-    records = [model.Record(amplitude=amplitude, seed=index + 1, jitter_ps=0.0, phase=phase)
-               for index, phase in enumerate(phases)]
-    bits = model.run_records(binary, quiet, records, cycles=2 * record, signal_bin=2 * signal_bin,
+    records = [model.Record(amplitude=amplitude, seed=seed * len(phases) + index + 1, jitter_ps=0.0, phase=phase)
+               for seed in range(seeds) for index, phase in enumerate(phases)]
+    bits = model.run_records(binary, used, records, cycles=2 * record, signal_bin=2 * signal_bin,
                              folder=Path(folder) / "model")
     return bits[:, record:]
 
@@ -85,6 +92,13 @@ def main(argv):
                 print(f"model record, phase {math.degrees(phase):.1f} deg at the first bit: "
                       f"{spectrum.sndr_db(bits, signal_bin):.2f} dB")
             print(f"model, same records, summed powers: {summed_sndr_db(modelled, signal_bin):.2f} dB")
+            seeds = 16
+            noisy = model_rows(arguments.params, phases, signal_bin, record, 0.5, arguments.out, seeds, noise=True)
+            sets = [summed_sndr_db(noisy[seed * len(phases):(seed + 1) * len(phases)], signal_bin)
+                    for seed in range(seeds)]
+            print(f"model with its measured noise, {seeds} seeds of the same records, summed powers: "
+                  f"{summed_sndr_db(noisy, signal_bin):.2f} dB; one set of {len(phases)} records reads "
+                  f"{np.mean(sets):.2f} dB on average, sigma {np.std(sets):.2f} dB, {min(sets):.2f} to {max(sets):.2f} dB")
     except (MeasurementError, OSError, ValueError) as error:
         print(f"sndr_records: {error}", file=sys.stderr)
         return 1
