@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import multiprocessing
 import pathlib
 import sys
 import time
@@ -19,17 +20,32 @@ OSR = 48
 N_FFT = 65536
 SIGNAL_BIN = 227
 SEEDS = (11, 12)
-CHECK_SEEDS = (21, 22)
 AMPLITUDES_DB = np.arange(-12.0, -0.5, 1.0)
-SEARCH_AMPLITUDES_DB = np.array([-7.0, -6.0, -5.5, -5.0, -4.5, -4.0])
 DC_LEVELS = np.linspace(-0.8, 0.8, 17)
+BLOCK = 256
 
 # loop
 K1 = 1.0
 FIR = np.full(4, 0.25)
-RC_CORNERS = (0.96, 1.04)
 JITTER_DESIGN = 20e-12
 G_START = (math.pi / OSR) ** 2 / 3
+
+# circuit as measured: each OTA's unity-gain delay in its integrator loop (ns) at tt, slow_cold and
+# fast_hot, and the input-referred in-band noise, from the model bench's block simulations
+OTA_DELAYS_NS = {"tt": (1.36, 2.10), "slow_cold": (1.18, 2.00), "fast_hot": (1.69, 2.57)}
+NOISE_RMS = 32e-6
+
+# search and its margin
+SEARCH_RC = (0.936, 1.064)
+SEARCH_SEEDS = tuple(range(101, 109))
+MARGIN_SEEDS = tuple(range(201, 225))
+SEED_SET = 2
+SEARCH_AMPLITUDES_DB = np.arange(-7.0, -2.75, 0.5)
+X1_LIMIT = 0.55
+X2_LIMIT = 0.65
+
+# k2, g, c1, c2, c3 of the loop searched without the OTA delays, where the search starts
+START = (1.7985, 1.5561e-3, 0.6623, 0.4281, 0.0555)
 
 # circuit
 VREF_SWING = 0.4
@@ -40,9 +56,6 @@ C1 = 23.75e-12
 C2 = 8e-12
 A1 = TS / (RIN * C1)
 A1A2 = 0.06
-STATE_LIMIT = 0.5
-Y1_LIMIT = STATE_LIMIT / A1
-Y2_LIMIT = STATE_LIMIT / A1A2
 RPPD_SHEET = 256.9e6
 RPPD_END = 70.0
 
@@ -106,26 +119,68 @@ def expm(matrix):
     return result
 
 
-def half_period_map(rc, g):
-    """x(t + 1/2) = phi x(t) + gamma [u, v_fir, v_comp] for inputs held over the half period.
+# states: charge and output of each integrator; inputs held over each half period
+P1, Y1, P2, Y2 = range(4)
+U, V_FIR, V_COMP = range(3)
 
-    y1' = (u - v_fir - g y2) / rc, y2' = (y1 - v_comp) / rc.
+
+def half_period_map(rc, g, delay1=0.0, delay2=0.0):
+    """x(t + 1/2) = phi x(t) + gamma [u, v_fir, v_comp] for x = [p1, y1, p2, y2] and inputs held over the half period.
+
+    p1' = (u - v_fir - g y2) / rc      y1' = (p1 - y1) / delay1
+    p2' = (y1 - v_comp) / rc           y2' = (p2 - y2) / delay2
+
+    p is an integrator's charge and y its output, which lags by the OTA's delay (clock periods). An
+    output without a delay moves with its charge, so that charge stays out of the exponential, which is
+    then exactly the two-state one, and copies the output's row after it.
     """
-    a = np.array([[0.0, -g], [1.0, 0.0]]) / rc
-    b = np.array([[1.0, -1.0, 0.0], [0.0, 0.0, -1.0]]) / rc
-    augmented = np.zeros((5, 5))
-    augmented[:2, :2] = a
-    augmented[:2, 2:] = b
+    rc = finite_number(rc, "rc")
+    g = finite_number(g, "g")
+    delay1 = finite_number(delay1, "delay1")
+    delay2 = finite_number(delay2, "delay2")
+    if min(delay1, delay2) < 0:
+        raise ValueError("a delay is negative")
+    lags = ((P1, Y1, delay1), (P2, Y2, delay2))
+
+    drift = np.zeros((4, 4))
+    drive = np.zeros((4, 3))
+    drift[P1, Y2] = -g / rc
+    drive[P1, U] = 1.0 / rc
+    drive[P1, V_FIR] = -1.0 / rc
+    drift[P2, Y1] = 1.0 / rc
+    drive[P2, V_COMP] = -1.0 / rc
+    for charge, output, delay in lags:
+        if delay > 0:
+            drift[output, charge] = 1.0 / delay
+            drift[output, output] = -1.0 / delay
+        else:
+            drift[output] = drift[charge]
+            drive[output] = drive[charge]
+
+    kept = [state for charge, output, delay in lags for state in ((charge, output) if delay > 0 else (output,))]
+    size = len(kept)
+    augmented = np.zeros((size + 3, size + 3))
+    augmented[:size, :size] = drift[np.ix_(kept, kept)]
+    augmented[:size, size:] = drive[kept]
     step = expm(0.5 * augmented)
-    return step[:2, :2], step[:2, 2:]
+
+    phi = np.zeros((4, 4))
+    gamma = np.zeros((4, 3))
+    phi[np.ix_(kept, kept)] = step[:size, :size]
+    gamma[kept] = step[:size, size:]
+    for charge, output, delay in lags:
+        if delay == 0:
+            phi[charge] = phi[output]
+            gamma[charge] = gamma[output]
+    return phi, gamma
 
 
-def loop_response(fir, c, g=0.0, rc=1.0, cycles=8):
+def loop_response(fir, c, g=0.0, rc=1.0, cycles=8, delay1=0.0, delay2=0.0):
     """Sampled loop response -y2(n), n = 1 .. cycles, to one decision d(0) = 1."""
     fir = finite_array(fir, "fir taps")
     c = finite_array(c, "compensation weights", fir.size)
-    phi, gamma = half_period_map(finite_number(rc, "rc"), finite_number(g, "g"))
-    x = np.zeros(2)
+    phi, gamma = half_period_map(rc, g, delay1, delay2)
+    x = np.zeros(4)
     response = []
     for n in range(cycles):
         dac = np.zeros(3)
@@ -133,18 +188,20 @@ def loop_response(fir, c, g=0.0, rc=1.0, cycles=8):
             dac[1:] = 2.0 * np.array([fir[n], c[n]])
         x = phi @ x
         x = phi @ x + gamma @ dac
-        response.append(-x[1])
+        response.append(-x[Y2])
     return np.array(response)
 
 
-def lane_maps(rc, g):
-    """Half-period maps phi (2, 2, L) and gamma (2, 3, L), one per lane."""
+def lane_maps(rc, g, delay1=0.0, delay2=0.0):
+    """Half-period maps phi (4, 4, L) and gamma (4, 3, L), one per lane."""
     lanes = rc.size
-    phi = np.empty((2, 2, lanes))
-    gamma = np.empty((2, 3, lanes))
+    delay1 = np.broadcast_to(np.asarray(delay1, dtype=float), (lanes,))
+    delay2 = np.broadcast_to(np.asarray(delay2, dtype=float), (lanes,))
+    phi = np.empty((4, 4, lanes))
+    gamma = np.empty((4, 3, lanes))
     cache = {}
     for lane in range(lanes):
-        key = (float(rc[lane]), float(g[lane]))
+        key = (float(rc[lane]), float(g[lane]), float(delay1[lane]), float(delay2[lane]))
         if key not in cache:
             cache[key] = half_period_map(*key)
         phi[:, :, lane], gamma[:, :, lane] = cache[key]
@@ -169,11 +226,30 @@ def edge_jitter(seed, cycles):
     return rising[1:] - falling, phase
 
 
-def modulate(amplitude, rc, g, c, jitter, seed_index, seeds=SEEDS, cycles=N_FFT, signal_bin=SIGNAL_BIN):
-    """Bitstreams d(n) (cycles, L) of the normalised loop for a coherent sine, one lane per column."""
+def input_noise(seed, cycles):
+    """Unit Gaussian input samples (cycles, 2), one for each half period; a stream apart from the edges."""
+    rng = np.random.Generator(np.random.PCG64([seed, 1]))
+    return rng.standard_normal((cycles, 2))
+
+
+def half_period_sigma(noise):
+    """rms of the input sample held over each half period for white noise of the given in-band rms.
+
+    As in the model: the density over the band, over the root of a clock period.
+    """
+    density = noise / math.sqrt(FS / (2 * OSR))
+    return density / math.sqrt(TS) / FULL_SCALE
+
+
+def modulate(amplitude, rc, g, c, jitter, seed_index, seeds=SEEDS, cycles=N_FFT, signal_bin=SIGNAL_BIN,
+             delay1=0.0, delay2=0.0, noise=0.0):
+    """Bitstreams d(n) (cycles, L) of the normalised loop for a coherent sine, one lane per column.
+
+    delay1 and delay2 are the OTA delays in clock periods, noise the input's in-band rms.
+    """
     lanes = amplitude.size
     c = finite_array(np.ravel(c), "compensation weights").reshape(FIR.size, lanes)
-    m, drive_a, drive_b, feedback = full_period(*lane_maps(rc, g), c)
+    m, drive_a, drive_b, feedback = full_period(*lane_maps(rc, g, delay1, delay2), c)
     taps = feedback.shape[0]
 
     width_error = np.empty((cycles, len(seeds)))
@@ -185,31 +261,88 @@ def modulate(amplitude, rc, g, c, jitter, seed_index, seeds=SEEDS, cycles=N_FFT,
     # input at the half-period midpoints, folded into sin and cos of omega n
     omega = 2 * np.pi * signal_bin / cycles
     phase = phases[seed_index]
-    drive_sin = np.zeros((2, lanes))
-    drive_cos = np.zeros((2, lanes))
+    drive_sin = np.zeros((4, lanes))
+    drive_cos = np.zeros((4, lanes))
     for offset, drive in ((0.25, drive_a), (0.75, drive_b)):
         drive_sin += drive * amplitude * np.cos(omega * offset + phase)
         drive_cos += drive * amplitude * np.sin(omega * offset + phase)
     sin_n = np.sin(omega * np.arange(cycles))
     cos_n = np.cos(omega * np.arange(cycles))
 
+    # input noise, one sample a half period
+    sigma = half_period_sigma(np.broadcast_to(np.asarray(noise, dtype=float), (lanes,)))
+    noisy = bool(np.any(sigma > 0))
+    if noisy:
+        white = np.stack([input_noise(seed, cycles) for seed in seeds], axis=-1)
+        noise_a = drive_a * sigma
+        noise_b = drive_b * sigma
+
     # feedback kernels rotated to the ring buffer slot of d(n)
     rotated = np.stack([feedback[(slot - np.arange(taps)) % taps] for slot in range(taps)])
 
-    x = np.zeros((2, lanes))
+    x = np.zeros((4, lanes))
     ring = np.zeros((taps, lanes))
     bits = np.empty((cycles, lanes), dtype=np.int8)
+    term = np.empty((4, lanes))
     for n in range(cycles):
-        d = np.where(x[1] >= 0.0, 1.0, -1.0)
+        # per-lane draws gathered a block of cycles at a time, which is far cheaper than cycle by cycle
+        if n % BLOCK == 0:
+            block = slice(n, n + BLOCK)
+            area = 1.0 + area_gain * np.take(width_error[block], seed_index, axis=1)
+            if noisy:
+                white_a = np.take(white[block, 0], seed_index, axis=1)
+                white_b = np.take(white[block, 1], seed_index, axis=1)
+
+        d = np.where(x[Y2] >= 0.0, 1.0, -1.0)
         bits[n] = d
         slot = n % taps
         ring[slot] = d
         fed = np.einsum("tkl,tl->kl", rotated[slot], ring)
 
         # every tap of the slot shares its two clock edges
-        fed *= 1.0 + area_gain * width_error[n, seed_index]
-        x = m[:, 0] * x[0] + m[:, 1] * x[1] + drive_sin * sin_n[n] + drive_cos * cos_n[n] + fed
+        fed *= area[n % BLOCK]
+        x = np.einsum("ijl,jl->il", m, x)
+        x += np.multiply(drive_sin, sin_n[n], out=term)
+        x += np.multiply(drive_cos, cos_n[n], out=term)
+        x += fed
+        if noisy:
+            x += np.multiply(noise_a, white_a[n % BLOCK], out=term)
+            x += np.multiply(noise_b, white_b[n % BLOCK], out=term)
     return bits
+
+
+def lane_powers(amplitude, rc, g, c, jitter, seed_index, seeds, cycles, delay1, delay2, noise):
+    """In-band signal and noise power of every lane."""
+    bits = modulate(amplitude, rc, g, c, jitter, seed_index, seeds, cycles, delay1=delay1, delay2=delay2,
+                    noise=noise)
+    signal_power = np.empty(bits.shape[1])
+    noise_power = np.empty(bits.shape[1])
+    for start in range(0, bits.shape[1], 256):
+        lanes = slice(start, start + 256)
+        signal_power[lanes], noise_power[lanes] = band_powers(bits[:, lanes].T)
+    return signal_power, noise_power
+
+
+def chunked_powers(lanes, jobs=1, largest=2048):
+    """lane_powers over chunks of lanes, in up to jobs processes; lanes holds the per-lane arrays.
+
+    The chunks are as even as the processes allow and at most largest lanes, which bounds the memory.
+    """
+    count = lanes["amplitude"].size
+    chunks = jobs * math.ceil(count / (jobs * largest))
+    chunk = math.ceil(count / chunks)
+    tasks = []
+    for start in range(0, count, chunk):
+        part = slice(start, start + chunk)
+        tasks.append((lanes["amplitude"][part], lanes["rc"][part], lanes["g"][part], lanes["c"][:, part],
+                      lanes["jitter"][part], lanes["seed_index"][part], lanes["seeds"], lanes["cycles"],
+                      lanes["delay1"][part], lanes["delay2"][part], lanes["noise"]))
+    if jobs > 1 and len(tasks) > 1:
+        with multiprocessing.get_context("fork").Pool(min(jobs, len(tasks))) as pool:
+            results = pool.starmap(lane_powers, tasks)
+    else:
+        results = [lane_powers(*task) for task in tasks]
+    return np.concatenate([r[0] for r in results]), np.concatenate([r[1] for r in results])
 
 
 def band_powers(rows, signal_bin=SIGNAL_BIN, osr=OSR):
@@ -220,33 +353,72 @@ def sndr_db(rows, signal_bin=SIGNAL_BIN, osr=OSR):
     return np.atleast_1d(spectrum.sndr_db(rows, signal_bin, osr))
 
 
-def peak_sndr(c, g, rc_values, jitters, amplitudes_db=AMPLITUDES_DB, seeds=SEEDS, cycles=N_FFT):
-    """Peak SNDR over amplitude, powers averaged over seeds, for every design x rc x jitter.
+def sndr_powers(c, g, rc_values, jitters, amplitudes_db, seeds, cycles=N_FFT, delays=((0.0, 0.0),), noise=0.0,
+                jobs=1):
+    """In-band signal and noise powers (D, delay, rc, jitter, amplitude, seed) of every design.
 
-    c: (D, taps) compensation weights, g: (D,).
-    Returns the peaks (D, rc, jitter) in dB and the table (D, rc, jitter, amplitude).
+    c: (D, taps) compensation weights, g: (D,), delays: pairs of OTA delays in clock periods.
     """
     c = np.atleast_2d(np.asarray(c, dtype=float))
     g = np.atleast_1d(np.asarray(g, dtype=float))
-    grid = np.meshgrid(np.arange(g.size), np.arange(len(rc_values)), np.arange(len(jitters)),
-                       np.arange(len(amplitudes_db)), np.arange(len(seeds)), indexing="ij")
-    design, rc_index, jitter_index, amplitude_index, seed_index = (axis.ravel() for axis in grid)
-    amplitude = 10 ** (np.asarray(amplitudes_db)[amplitude_index] / 20)
-    bits = modulate(amplitude, np.asarray(rc_values)[rc_index], g[design], c[design].T,
-                    np.asarray(jitters)[jitter_index], seed_index, seeds, cycles)
+    delays = np.atleast_2d(np.asarray(delays, dtype=float))
+    shape = (g.size, len(delays), len(rc_values), len(jitters), len(amplitudes_db), len(seeds))
+    grid = np.meshgrid(*(np.arange(size) for size in shape), indexing="ij")
+    design, delay_index, rc_index, jitter_index, amplitude_index, seed_index = (axis.ravel() for axis in grid)
+    lanes = {
+        "amplitude": 10 ** (np.asarray(amplitudes_db)[amplitude_index] / 20),
+        "rc": np.asarray(rc_values, dtype=float)[rc_index],
+        "g": g[design],
+        "c": c[design].T,
+        "jitter": np.asarray(jitters, dtype=float)[jitter_index],
+        "seed_index": seed_index,
+        "seeds": tuple(seeds),
+        "cycles": cycles,
+        "delay1": delays[delay_index, 0],
+        "delay2": delays[delay_index, 1],
+        "noise": noise,
+    }
+    signal_power, noise_power = chunked_powers(lanes, jobs)
+    return signal_power.reshape(shape), noise_power.reshape(shape)
+
+
+def peak_sndr(c, g, rc_values, jitters, amplitudes_db=AMPLITUDES_DB, seeds=SEEDS, cycles=N_FFT, delay=(0.0, 0.0),
+              noise=0.0, jobs=1):
+    """Peak SNDR over amplitude, powers averaged over seeds, for every design x rc x jitter.
+
+    c: (D, taps) compensation weights, g: (D,), delay: the two OTA delays in clock periods.
+    Returns the peaks (D, rc, jitter) in dB and the table (D, rc, jitter, amplitude).
+    """
+    signal_power, noise_power = sndr_powers(c, g, rc_values, jitters, amplitudes_db, seeds, cycles, [delay], noise,
+                                            jobs)
 
     # powers averaged over the seeds before the ratio
-    signal_power = np.empty(bits.shape[1])
-    noise_power = np.empty(bits.shape[1])
-    for start in range(0, bits.shape[1], 256):
-        lanes = slice(start, start + 256)
-        signal_power[lanes], noise_power[lanes] = band_powers(bits[:, lanes].T)
-    shape = (g.size, len(rc_values), len(jitters), len(amplitudes_db), len(seeds))
-    table = 10 * np.log10(signal_power.reshape(shape).mean(-1) / noise_power.reshape(shape).mean(-1))
+    table = 10 * np.log10(signal_power[:, 0].mean(-1) / noise_power[:, 0].mean(-1))
     return table.max(axis=-1), table
 
 
-def state_peaks(c, g, rc, dc_levels=DC_LEVELS, cycles=4096, preset_taps=0.0):
+def margin(c, g, seeds, delays, set_size=SEED_SET, rc_values=SEARCH_RC, jitter=JITTER_DESIGN,
+           amplitudes_db=SEARCH_AMPLITUDES_DB, noise=NOISE_RMS, jobs=1):
+    """Worse-rc peak SNDR at one jitter, over sets of seeds, for every design and delay pair.
+
+    Each set of set_size seeds averages its powers, as the model bench does over its seeds. Returns a
+    dict: peaks (D, delay, set), their mean less two sigma (D, delay) and its worst over the delays
+    (D,), and the worse-rc peak of all seeds together (D, delay).
+    """
+    if len(seeds) % set_size or len(seeds) // set_size < 2:
+        raise ValueError(f"{len(seeds)} seeds do not make two or more sets of {set_size}")
+    signal_power, noise_power = sndr_powers(c, g, rc_values, [jitter], amplitudes_db, seeds, N_FFT, delays, noise,
+                                            jobs)
+    signal_power, noise_power = signal_power[:, :, :, 0], noise_power[:, :, :, 0]
+    sets = signal_power.shape[:-1] + (len(seeds) // set_size, set_size)
+    table = 10 * np.log10(signal_power.reshape(sets).mean(-1) / noise_power.reshape(sets).mean(-1))
+    peaks = table.max(axis=-2).min(axis=2)
+    pooled = 10 * np.log10(signal_power.mean(-1) / noise_power.mean(-1)).max(axis=-1).min(axis=2)
+    measure = peaks.mean(axis=-1) - 2 * peaks.std(axis=-1, ddof=1)
+    return {"peaks": peaks, "measure": measure, "worst": measure.min(axis=1), "pooled": pooled}
+
+
+def state_peaks(c, g, rc, dc_levels=DC_LEVELS, cycles=4096, preset_taps=0.0, delay=(0.0, 0.0)):
     """Largest |y1| at the sampling instants, |y1| mid-period and |y2| over DC inputs, from a cleared start.
 
     c: (D, taps), g: (D,); returns three arrays (D,). preset_taps is what the
@@ -256,67 +428,84 @@ def state_peaks(c, g, rc, dc_levels=DC_LEVELS, cycles=4096, preset_taps=0.0):
     g = np.atleast_1d(np.asarray(g, dtype=float))
     design = np.repeat(np.arange(g.size), dc_levels.size)
     level = np.tile(dc_levels, g.size)
-    phi, gamma = lane_maps(np.full(design.size, float(rc)), g[design])
+    phi, gamma = lane_maps(np.full(design.size, float(rc)), g[design], *delay)
     weights = 2.0 * np.stack([np.broadcast_to(FIR[:, None], (FIR.size, design.size)), c[design].T])
-    x = np.zeros((2, design.size))
+    x = np.zeros((4, design.size))
     history = np.full((FIR.size, design.size), float(preset_taps))
     peak_y1 = np.zeros(design.size)
     peak_y1_mid = np.zeros(design.size)
     peak_y2 = np.zeros(design.size)
     for n in range(cycles):
         history = np.roll(history, 1, axis=0)
-        history[0] = np.where(x[1] >= 0.0, 1.0, -1.0)
+        history[0] = np.where(x[Y2] >= 0.0, 1.0, -1.0)
         x = np.einsum("ijl,jl->il", phi, x) + gamma[:, 0] * level
-        peak_y1_mid = np.maximum(peak_y1_mid, np.abs(x[0]))
+        peak_y1_mid = np.maximum(peak_y1_mid, np.abs(x[Y1]))
         dac = np.einsum("ktl,tl->kl", weights, history)
         x = np.einsum("ijl,jl->il", phi, x) + gamma[:, 0] * level + np.einsum("ikl,kl->il", gamma[:, 1:], dac)
-        peak_y1 = np.maximum(peak_y1, np.abs(x[0]))
-        peak_y2 = np.maximum(peak_y2, np.abs(x[1]))
+        peak_y1 = np.maximum(peak_y1, np.abs(x[Y1]))
+        peak_y2 = np.maximum(peak_y2, np.abs(x[Y2]))
     shape = (g.size, dc_levels.size)
     return tuple(peak.reshape(shape).max(axis=1) for peak in (peak_y1, peak_y1_mid, peak_y2))
 
 
-def search_score(parameters):
-    """Worse-rc peak SNDR at 20 ps less 40 dB per unit of state overshoot, and the overshoot.
+def state_overshoot(c, g, delays, cycles=1024):
+    """Largest x1 and x2 in volts over a release with the taps at bit 0 and the worst excess over the limits.
 
-    The state peaks do not fall monotonically with rc, so all three rc values are checked.
+    The peaks do not fall monotonically with rc, so the middle is checked with the ends.
     """
+    x1 = x2 = 0
+    for rc in (SEARCH_RC[0], 1.0, SEARCH_RC[1]):
+        for delay in delays:
+            y1, y1_mid, y2 = state_peaks(c, g, rc, cycles=cycles, preset_taps=-1.0, delay=delay)
+            x1 = np.maximum(x1, A1 * np.maximum(y1, y1_mid))
+            x2 = np.maximum(x2, A1A2 * y2)
+    return x1, x2, np.maximum(0, x1 / X1_LIMIT - 1) + np.maximum(0, x2 / X2_LIMIT - 1)
+
+
+def search_score(parameters, jobs=1):
+    """Margin at 20 ps less 40 dB per unit of state overshoot, the overshoot and the margin."""
     c = design_weights(parameters)
-    peaks, _ = peak_sndr(c, parameters[:, 1], RC_CORNERS, [JITTER_DESIGN], SEARCH_AMPLITUDES_DB)
-    overshoot = 0
-    for rc in (RC_CORNERS[0], 1.0, RC_CORNERS[1]):
-        y1, y1_mid, y2 = state_peaks(c, parameters[:, 1], rc, cycles=1024)
-        overshoot = np.maximum(overshoot, np.maximum(0, np.maximum(y1, y1_mid) / Y1_LIMIT - 1)
-                               + np.maximum(0, y2 / Y2_LIMIT - 1))
-    return peaks.min(axis=1)[:, 0] - 40 * overshoot, overshoot
+    measure = margin(c, parameters[:, 1], SEARCH_SEEDS, corner_delays(), jobs=jobs)["worst"]
+    *_, overshoot = state_overshoot(c, parameters[:, 1], corner_delays())
+    return measure - 40 * overshoot, overshoot, measure
 
 
-def search(rounds=24, population=48, elite=12, seed=5):
+def corner_delays():
+    """The OTA delays of every corner in clock periods."""
+    return [(delay1 * 1e-9 / TS, delay2 * 1e-9 / TS) for delay1, delay2 in OTA_DELAYS_NS.values()]
+
+
+def search(start=START, rounds=18, population=36, elite=9, seed=5, jobs=1):
     """Bounded cross-entropy search: sample around a mean, refit it to the best quarter, repeat.
 
-    Free: k2 (c0 = k2 + 3/16, as the moments give), g, c1, c2, c3. The result is
-    the final mean rather than the luckiest sample, so that it does not lean on
-    the two seeds. The state limits bind near the optimum and the mean of a
-    feasible elite can still overshoot; then the best feasible sample of the
-    last round is taken instead.
+    Free: k2 (c0 = k2 + 3/16, as the moments give), g, c1, c2, c3, starting from the
+    row start. The result is the final mean rather than the luckiest sample, so
+    that it does not lean on the seeds. The state limits bind near the optimum
+    and the mean of a feasible elite can still overshoot; then the best feasible
+    sample of the last round is taken instead.
     """
-    lower = np.array([1.0, 0.0, 0.2, 0.1, 0.05])
+    lower = np.array([1.0, 0.0, 0.2, 0.1, 0.03])
     upper = np.array([2.8, 3.0e-3, 1.0, 0.7, 0.4])
     rng = np.random.Generator(np.random.PCG64(seed))
-    mean = np.array([2.0, G_START, *compensation_weights(2.0)[1:]])
-    spread = 0.25 * (upper - lower)
+    mean = np.clip(np.asarray(start, dtype=float), lower, upper)
+    spread = 0.15 * (upper - lower)
     for round_index in range(rounds):
         candidates = np.clip(mean + spread * rng.standard_normal((population, mean.size)), lower, upper)
-        score, overshoot = search_score(candidates)
-        chosen = candidates[np.argsort(score)[-elite:]]
+        score, overshoot, measure = search_score(candidates, jobs)
+        order = np.argsort(score)
+        chosen = candidates[order[-elite:]]
         mean = chosen.mean(axis=0)
         spread = np.maximum(chosen.std(axis=0), 0.02 * (upper - lower))
-        print(f"round {round_index + 1:2d}: elite {np.sort(score)[-elite:].mean():6.2f} dB, best {score.max():6.2f} dB; "
-              f"mean k2 {mean[0]:.3f} g {mean[1]:.3e} c1..c3 {mean[2]:.3f} {mean[3]:.3f} {mean[4]:.3f}", flush=True)
+        print(f"round {round_index + 1:2d}: elite {score[order[-elite:]].mean():6.2f} dB, best {score.max():6.2f} dB "
+              f"(margin {measure[order[-1]]:.2f}, overshoot {overshoot[order[-1]]:.3f}), {np.sum(overshoot > 0)} "
+              f"over the limits; mean k2 {mean[0]:.3f} g {mean[1]:.3e} c1..c3 {mean[2]:.3f} {mean[3]:.3f} "
+              f"{mean[4]:.3f}", flush=True)
 
-    mean_score, mean_overshoot = search_score(mean[None])
+    mean_score, mean_overshoot, _ = search_score(mean[None], jobs)
     if mean_overshoot[0] > 0:
         feasible = np.flatnonzero(overshoot == 0)
+        if feasible.size == 0:
+            raise RuntimeError("no sample of the last round keeps within the state limits")
         mean = candidates[feasible[np.argmax(score[feasible])]]
         print(f"final mean overshoots the state limits by {mean_overshoot[0]:.3f}; "
               f"taking the best feasible sample of the last round")
@@ -386,61 +575,83 @@ def read_spice(path):
     return values
 
 
-def report(c, g, seeds=SEEDS, amplitudes_db=AMPLITUDES_DB):
-    """Print peak SNDR (chosen design against the moment design with k2 = 2) and state peaks."""
-    k2 = c[0] - compensation_weights(0.0)[0]
-    print(f"k2 {k2:.4f}  g {g:.4e} (start {G_START:.4e})  c {np.array2string(c, precision=4)}")
-    print(f"moment weights of k2: {np.array2string(compensation_weights(k2), precision=4)}")
+def report(designs, jobs=1):
+    """Print the margin, peak SNDR and state peaks of each named (k2, g, c) design."""
+    names = list(designs)
+    g = np.array([designs[name][1] for name in names])
+    c = np.stack([designs[name][2] for name in names])
+    delays = corner_delays()
+    for name in names:
+        k2, g_value, c_value = designs[name]
+        print(f"{name}: k2 {k2:.4f}, g {g_value:.4e}, c {np.array2string(c_value, precision=4)}")
 
-    rc_values = (RC_CORNERS[0], 1.0, RC_CORNERS[1])
+    result = margin(c, g, MARGIN_SEEDS, delays, jobs=jobs)
+    print(f"worse of rc {SEARCH_RC[0]} and {SEARCH_RC[1]} at 20 ps, {NOISE_RMS * 1e6:.0f} uV, peak over "
+          f"{SEARCH_AMPLITUDES_DB[0]:.1f} to {SEARCH_AMPLITUDES_DB[-1]:.1f} dBFS, {len(MARGIN_SEEDS) // SEED_SET} "
+          f"sets of {SEED_SET} seeds ({MARGIN_SEEDS[0]} to {MARGIN_SEEDS[-1]})")
+    for index, name in enumerate(names):
+        for corner_index, corner in enumerate(OTA_DELAYS_NS):
+            peaks = result["peaks"][index, corner_index]
+            print(f"  {name:8s} {corner:9s} mean {peaks.mean():.2f} dB, sigma {peaks.std(ddof=1):.2f} dB, "
+                  f"range {peaks.min():.2f} to {peaks.max():.2f} dB, mean less two sigma "
+                  f"{result['measure'][index, corner_index]:.2f} dB; all seeds together "
+                  f"{result['pooled'][index, corner_index]:.2f} dB")
+        print(f"  {name:8s} margin, worst corner: {result['worst'][index]:.2f} dB")
+
+    rc_values = (SEARCH_RC[0], 1.0, SEARCH_RC[1])
     jitters = (0.0, 20e-12, 30e-12)
-    designs = np.stack([c, compensation_weights(2.0)])
-    peaks, table = peak_sndr(designs, [g, G_START], rc_values, jitters, amplitudes_db, seeds)
-    print(f"peak SNDR in dB, seeds {seeds}, amplitudes {amplitudes_db[0]:.0f} to {amplitudes_db[-1]:.0f} dBFS")
-    print("                       0 ps    20 ps    30 ps")
-    for label, design in (("chosen", 0), ("k2 2, moments", 1)):
-        worst = peaks[design, [0, 2]].min(axis=0)
-        rows = (("rc 0.96", peaks[design, 0]), ("rc 1.00", peaks[design, 1]), ("rc 1.04", peaks[design, 2]),
-                ("worst rc", worst))
-        for name, row in rows:
-            print(f"  {label:14s} {name:9s} {row[0]:6.2f}   {row[1]:6.2f}   {row[2]:6.2f}")
-        for name, row in (("rc 1.00", peaks[design, 1]), ("worst rc", worst)):
-            print(f"  {label:14s} jitter penalty, {name}: {row[0] - row[1]:.2f} dB at 20 ps, "
-                  f"{row[0] - row[2]:.2f} dB at 30 ps")
-    print(f"peak amplitude of the chosen design at rc 1.00, 20 ps: "
-          f"{amplitudes_db[np.argmax(table[0, 1, 1])]:.0f} dBFS")
+    seeds = MARGIN_SEEDS[:8]
+    for corner, delay in [("no delay", (0.0, 0.0))] + list(zip(OTA_DELAYS_NS, delays)):
+        peaks, _ = peak_sndr(c, g, rc_values, jitters, SEARCH_AMPLITUDES_DB, seeds, delay=delay, noise=NOISE_RMS,
+                             jobs=jobs)
+        print(f"peak SNDR in dB, {corner}, {NOISE_RMS * 1e6:.0f} uV, seeds {seeds[0]} to {seeds[-1]} together: "
+              f"0, 20 and 30 ps")
+        for index, name in enumerate(names):
+            cells = "   ".join(f"rc {rc:.3f} {row[0]:5.2f} {row[1]:5.2f} {row[2]:5.2f}"
+                               for rc, row in zip(rc_values, peaks[index]))
+            print(f"  {name:8s} {cells}")
 
-    for preset, name in ((0.0, "cleared taps"), (-1.0, "taps at bit 0")):
+    for preset, label in ((0.0, "cleared taps"), (-1.0, "taps at bit 0")):
         for rc in rc_values:
-            y1, y1_mid, y2 = (peak[0] for peak in state_peaks(c, g, rc, preset_taps=preset))
-            print(f"state peaks, DC -0.8 .. 0.8 FS, {name}, rc {rc:.2f}: |y1| {y1:.2f}, mid-period {y1_mid:.2f}, "
-                  f"|y2| {y2:.2f}; x1 {A1 * max(y1, y1_mid):.3f} V, x2 {A1A2 * y2:.3f} V differential")
+            x1 = x2 = 0
+            for delay in [(0.0, 0.0)] + delays:
+                y1, y1_mid, y2 = state_peaks(c, g, rc, preset_taps=preset, delay=delay)
+                x1 = np.maximum(x1, A1 * np.maximum(y1, y1_mid))
+                x2 = np.maximum(x2, A1A2 * y2)
+            cells = ", ".join(f"{name} x1 {x1[index]:.3f} V x2 {x2[index]:.3f} V" for index, name in enumerate(names))
+            print(f"state peaks, DC -0.8 to 0.8 FS, {label}, rc {rc:.3f}, worst delay: {cells}")
+    return result
+
+
+def present_design(path=SPICE_OUT):
+    g, c = coefficients_from_values(read_spice(path))
+    return c[0] - compensation_weights(0.0)[0], g, c
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="loop coefficients and spice/loop.spice")
     parser.add_argument("--check", action="store_true", help="evaluate the values in spice/loop.spice only")
+    parser.add_argument("--jobs", type=int, default=3, help="processes for the loop runs")
     args = parser.parse_args(argv)
-    start = time.process_time()
+    start = time.time()
+    print(f"OTA delays {OTA_DELAYS_NS} ns, noise {NOISE_RMS * 1e6:.0f} uV, state limits x1 {X1_LIMIT} V "
+          f"and x2 {X2_LIMIT} V")
+    present = present_design()
 
     if args.check:
-        values = read_spice(SPICE_OUT)
-        g, c = coefficients_from_values(values)
-        print(f"read {SPICE_OUT.relative_to(ROOT)}: a1 {TS / (values['rin'] * values['c1']):.4f}, "
-              f"a1 a2 {TS**2 / (values['rin'] * values['c1'] * values['r12'] * values['c2']):.4f}")
-        report(c, g, seeds=CHECK_SEEDS, amplitudes_db=np.arange(-8.0, -1.5, 1.0))
+        report({"present": present}, args.jobs)
     else:
-        reference = compensation_weights(1.75)
-        print(f"moment weights, equal taps, k2 = 1.75: {reference} = {reference * 16} / 16")
-        k2, g, c = search()
-        report(c, g)
-        report_seeds = peak_sndr(c, g, RC_CORNERS, [JITTER_DESIGN], SEARCH_AMPLITUDES_DB, CHECK_SEEDS)[0]
-        print(f"worst rc at 20 ps with seeds {CHECK_SEEDS}, not used in the search: {report_seeds.min():.2f} dB")
-        values = write_spice(SPICE_OUT, k2, g, c)
-        print(f"wrote {SPICE_OUT.relative_to(ROOT)}")
-        for name, value in values.items():
-            print(f"  {name:9s} {value:.5g}")
-    print(f"cpu {time.process_time() - start:.0f} s")
+        k2, g, c = search(jobs=args.jobs)
+        result = report({"present": present, "found": (k2, g, c)}, args.jobs)
+        *_, overshoot = state_overshoot(c[None], [g], corner_delays(), cycles=4096)
+        if result["worst"][1] > result["worst"][0] and overshoot[0] == 0:
+            values = write_spice(SPICE_OUT, k2, g, c)
+            print(f"wrote {SPICE_OUT.relative_to(ROOT)}")
+            for name, value in values.items():
+                print(f"  {name:9s} {value:.5g}")
+        else:
+            print(f"kept {SPICE_OUT.relative_to(ROOT)}: the loop found does not beat it within the state limits")
+    print(f"wall {time.time() - start:.0f} s")
 
 
 if __name__ == "__main__":
