@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := build/layout/dac_core.gds build/layout/ota1.gds
 EXTRACTED := build/extracted_own/dac_core.spice build/extracted_own/ota1.spice
 
-.PHONY: all deps netlist layout extracted trim test modulator signoff stress crossings sndr-tt logic flow model-records model-params quick
+.PHONY: all deps netlist layout extracted trim test modulator signoff stress crossings sndr-tt logic flow model-records model-params quick recovery
 all: netlist layout
 
 deps: build/.deps
@@ -90,6 +90,11 @@ model-records: deps
 	  $(if $(SIGNOFF_DCTRANSFER),--transistors $(SIGNOFF_DCTRANSFER)) | tee build/model-records.txt
 	python3 tools/noise_plot.py doc/noise_density.png \
 	  $(foreach corner,tt slow_cold fast_hot,$(corner)=build/model-records/bench/spec/model/$(corner)/noise.txt)
+
+# overload at 1.0 FS and recovery at 0.5 FS with the control logic through d_cosim, three corners, outside CI
+recovery: netlist layout deps
+	python3 rtl/cosim_build.py build/recovery/cosim
+	signoff sim sweeps/recovery.toml recovery --corner tt,slow_cold,fast_hot -j 3 --out build/recovery/corners
 
 # four transistor records at tt with the input sine at four phases, about an hour on four cores, beside
 # the model's figure for the same records with the parameters of a model bench run at tt
