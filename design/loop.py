@@ -44,8 +44,9 @@ SEARCH_AMPLITUDES_DB = np.arange(-7.0, -2.75, 0.5)
 X1_LIMIT = 0.55
 X2_LIMIT = 0.65
 
-# k2, g, c1, c2, c3 of the loop searched without the OTA delays, where the search starts
-START = (1.7985, 1.5561e-3, 0.6623, 0.4281, 0.0555)
+# k2, g, c1, c2, c3 of the loop searched without the OTA delays, as its resistors give them, where the
+# search starts; rounding them sends the search down another path to another loop
+START = (1.7984761492132668, 0.0015560776235176695, 0.6622875159505375, 0.42810322647462423, 0.0555434516649177)
 
 # circuit
 VREF_SWING = 0.4
