@@ -122,3 +122,42 @@ Supply current measured twice
 
 Trim search pulled the CMFB reference
    Symptom: the first trim search failed to converge, with vcm at 1.1 V. Cause: the compensation resistors of the bench returned to the bias cell's vcm, a 100 kohm divider. Fix: the bench returns them, and the idle DAC taps, to a stiff 0.6 V source, as a shorted DAC pair would.
+
+Model, control logic and their benches
+--------------------------------------
+
+Model SNDR below 66 dB at slow_cold and fast_hot
+   Symptom: the first model bench runs read a peak SNDR at 20 ps of 66.23 dB at tt, 65.76 dB at slow_cold and 65.18 dB at fast_hot (8 seeds of 65,536 cycles, parameters from the block simulations of each run, schematic leaves with the extracted OTA1 and DAC core). Cause: the OTAs' unity-gain delays (1.36 and 2.10 ns at tt, 1.18 and 2.00 ns at slow_cold, 1.69 and 2.57 ns at fast_hot), which the loop design search left out. With the delays set to zero and every other parameter as measured the model reads 66.87, 66.84 and 66.96 dB; no other parameter group moves the figure by more than 0.3 dB. The delays let the tail of each DAC pulse land after the decision at the edge that ends it, and they lower the curve at -6 dBFS too (64.7 dB at tt against 67 dB for the ideal loop), in line with function_tt. Fix: the loop search carries both delays as first-order lags of the integrator outputs, as the model does, with 32 uV of input noise, and scores the mean less two sigma over four seed pairs of the worse of RC 0.936 and 1.064 at 20 ps, worst over the three corners' delays, with x1 held to 0.55 V and x2 to 0.65 V after a release with the taps at bit 0. Attempt 1, from the old loop's exact coefficients, found k2 2.1230, g 1.6186e-3 and c 2.3105, 0.5520, 0.4521, 0.0621 (66.14 dB on that measure over 12 other seed pairs, against 64.26 dB for the old loop). Attempt 2, from the same coefficients rounded to four digits, found a neighbouring loop (66.24 dB) whose DAC block run of the model bench reached its operating point at tt only by gmin stepping, so attempt 1 was kept. The model bench then read 66.64, 66.62 and 66.88 dB at tt, slow_cold and fast_hot, and dc transfer runs at plus and minus 0.8 FS gave at most 1.09% FS, x1 peaks of 0.49 V and x2 peaks of 0.57 V (signoff sim outside CI, schematic leaves with the extracted OTA1 and DAC core).
+
+Comparator favours a change
+   Symptom: the threshold after a decision of 1 is +0.58 mV and after a 0 is -0.60 mV at tt, a hysteresis of -1.2 mV, and 1 mV inputs take 0.77 ns to decide. Cause: not found; a state-dependent imbalance is left in the latch, which the comparator bench cannot see because it alternates its decisions. Status: measured and carried by the model, not mended. It is small against the 0.5 V swing of x2.
+
+Parameter decks reached their operating point by stepping
+   Symptom: the first DAC deck of the model bench needed gmin stepping and the integrator ramp deck source stepping. Fix: nodesets for reset with the clock low and the DAC pairs shorted, and for both integrators in reset. Every parameter deck now converges by plain Newton at tt, slow_cold and fast_hot. Status: the DAC deck is still fragile. With the compensation resistors of loop attempt 2 it needed gmin stepping at tt again, and setting rcomp0 or rcomp1 back to attempt 1's value restored Newton. Its nodesets put d1 to d3 at 0 while the solution holds them high, since the flip-flops have no clear; nodesets at that state, with the flip-flops' inner nodes, converged by Newton for both loops with the same results, and are the next change of that deck.
+
+Charge error of gear steps in the DAC deck
+   Symptom: per-cycle DAC charges moved by up to 0.6% of a tap between runs with different step sequences. Cause: second-order gear steps under a 1 ns ceiling. Fix: the DAC deck integrates with trapezoidal steps, which agree with 0.1 ns gear steps within 0.02% at the same cost. The whole-circuit benches keep gear.
+
+Run limit of the overload detector
+   Symptom: with the model released at +0.8 FS and trimmed RC 0.936, the loop made a run of 21 equal bits, where the plan had counted at most 20. Cause: the first decision comes a full period after release while the taps drive -1. Fix: RUN_LIMIT of 22, so a run of 23 sets ovl. Some records at 0.9 FS and at a -1 dBFS sine then do not trip, while the specified range of plus and minus 0.8 FS keeps a bit of margin in the model and four bits against the transistor runs.
+
+Bitstream race in the logic bench
+   Symptom: with ideal parameters the logic sampled the bitstream on the edge that changed it. Cause: with tcq_ns of 0 the model sets bs on the rising edge itself. Fix: the bench delays bs into the logic by 3 ns, as the comparator latch does in the circuit.
+
+Reset release on a clock edge in simulation
+   Symptom: the RTL and the gate netlist released int_rst a cycle apart when rst_n rose exactly on a clock edge, and flip-flops were not reset when rst_n started at 0 with no falling edge. Fix: the reset test releases 1 ps after the edge, compares the RTL and netlist traces, and drives rst_n from unknown to 0 at power-up.
+
+Verilator builds of the model
+   Symptom: compiles of several minutes, an internal error and wrong values. Cause: Verilator 5.046 unrolls loops with constant bounds, crashes on string-keyed reads inside unrolled loops, can read a variable as its old constant after a loop with break, runs a nonblocking assignment in an initial block as blocking, and returns -1 from $sscanf at the end of a string. Fix: loop counts held in variables, parameters read by name outside loops, and the parser written around the $sscanf return. Icarus 13 cannot compile the model (no string-keyed associative arrays or output arguments of functions), so the model runs in Verilator only.
+
+Four transistor records at tt against the model
+   Symptom: make sndr-tt read 65.41 dB from the summed powers of four 2048-cycle transistor records at -6 dBFS (input phases 0, 90, 180 and 270 degrees; 64.81, 66.02, 65.27 and 65.65 dB), and the model 63.71 dB for the same four records without noise or jitter, 1.7 dB lower. Cause: the spread of short records. The noiseless model differs from the transistors only in bins 3 to 7 (-80.5 against -85.8 dBFS a bin) and agrees at the band edge (-77.2 dBFS in bins 18 to 21 for both), and any change of a parameter moves its four-record figure by 1 to 2 dB. With its measured noise, 16 seeds of the same four records read 64.94 dB in all, and one set of four records reads 65.08 dB on average with a sigma of 1.10 dB (62.65 to 67.49 dB). Status: the model agrees with the transistors within that spread; the figures are from the modulator runs of make sndr-tt (schematic leaves, extracted OTA1 and DAC core) and the model with the committed tt parameters.
+
+Reset from d_cosim released at the operating point
+   Symptom: in the first bridge test of the logic in the loop, the bridged int_rst sat at 0 V through the operating point and rose 150 ps into the transient, so the operating point was found out of reset. Cause: d_cosim sets every output to 0 at initialisation, and the logic's output at time zero arrives only after the bridge delay. Fix: the logic's reset output leaves the co-simulation inverted (int_rst_n), and the kit's sg13g2_buf_1 at transistor level drives the modulator's rst_n from it, so the operating point is found in reset.
+
+XSPICE devices lower the truncation tolerance
+   Symptom: with the logic in the loop the recovery deck took 86% more iterations and twice the time points a cycle. A reset-only deck took 12,173 iterations and 3,756 time points with any XSPICE device in it, even a lone digital pull-down, against 7,517 and 2,182 without. Cause: ngspice lowers trtol from 7 to 1 whenever the circuit holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"). Fix: set xtrtol=7 in the deck's control section, the tolerance of the other whole-circuit benches. The reset-only deck then took 7,494 iterations, and the logic adds 2.8% of iterations and 8 MOS devices.
+
+Overload reset settles slowest at fast_hot
+   Symptom: in the recovery runs (1.0 FS until ovl, then 0.5 FS, schematic leaves with the extracted OTA1 and DAC core) the second integrator's common mode swung by 286 mV at fast_hot during the 16-cycle overload reset and needed 11 of the 16 cycles to come within 1 mV, against 3 at slow_cold and 8 at tt. Cause: not traced. The plan had placed the slowest settling at the slowest corner. Status: the 16 cycles of the overload hold cover it at every corner, with the common modes within 0.2 mV (cm2) and 1.1 mV (cm1) of their reset value at release.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who saw only the specification and the plan, and a second reading added cases S1 to S3. Each of those cases was worked through by hand or with a behavioural loop. Cases F1 to F6 come from a review of the first transistor-level cut, read from its netlists and from the logs of a full sign-off run. Case F7 comes from the sign-off report of a CI run of the converging circuit (commit 77143fb). The last column says whether the covering test or run has been made on the circuit.
+The plan was reviewed before design by reviewers who saw only the specification and the plan, and a second reading added cases S1 to S3. Each of those cases was worked through by hand or with a behavioural loop. Cases F1 to F6 come from a review of the first transistor-level cut, read from its netlists and from the logs of a full sign-off run. Case F7 comes from the sign-off report of a CI run of the converging circuit (commit 77143fb). Cases G1 to G6 come from a review of commit 057eef6, its clean-clone CI runs and runs of the loop script, and cases M1 to M5 from a review of the plan's section on the model, the control logic and CI on two cores, worked with the loop script. The last column says whether the covering test or run has been made on the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - serious
      - k2, g and the compensation weights chosen by the loop design script for the best peak SNDR with 20 ps at trimmed RC 0.96 and 1.04; the 70 dB stretch is recorded as beyond the jitter ceiling.
      - design/test_loop.py, model rows
-     - design script only; the model rows wait for the model
+     - yes; sndr_model at every corner (see G3)
    * - R4
      - One sigma of offset ignores that the mismatch row keeps the worst of 8 samples, and switch resistance and the source impedance were left out, so the DC error reaches 2.1 to 2.4% FS.
      - serious
@@ -54,7 +54,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - serious
      - Threshold above the longest run that the model shows up to its largest stable input, monotonic model sweep, transistor recovery run.
      - logic bench, model sweep, recovery run
-     - no, sibstream_ctrl is not built
+     - yes; the logic bench, the model's DC sweep (make model-records), and the recovery runs at three corners outside CI
    * - R8
      - Trim codes keyed to the transistor corner give ss transistors with bcs passives code 0 and RC of 0.65.
      - serious
@@ -145,3 +145,69 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - The four rows read every input from -0.8 to 0.8 FS at every corner, and twins tap_order_mismatch, x1_peak_mismatch, x2_peak_mismatch and operating_point_mismatch read the mismatch runs of dc_transfer_mismatch. The three default-input runs, copies of the 0 FS runs, are no longer made.
      - tap_order, x1_peak, x2_peak, operating_point and their mismatch twins
      - yes, every corner, input and mismatch sample
+   * - G1
+     - A clean-clone CI run took 77 minutes and 347 CPU-minutes on 8 cores, and 122 minutes pinned to two cores, past the 120 minutes that CI allows, before the model, the agreement bench, the logic and the flow were added. The dc transfer runs alone took 251 CPU-minutes at about 490 Newton iterations a cycle.
+     - blocker
+     - Not fixed. The model bench (about 3 minutes a corner with its block simulations), the logic bench (under a minute) and the flow (about 3 minutes on 3 cores) were kept short, but the whole-circuit cost per cycle is unchanged, and sign-off starts the modulator run only after the dc transfer runs, whatever the order of the benches.
+     - two-core rehearsal; simulation cost figures in the README
+     - no; the cost is still about twice the budget and no two-core rehearsal of the present tree was run (open items simulation_cost and ci_time)
+   * - G2
+     - dc_transfer read 1.875% FS at slow_cold and -0.8 FS, because the RTZ pulse comes out 0.1 to 0.3 ns longer than half a period and the DAC is about 1.2% strong there. The mismatch rows run at tt, so a part at slow_cold with 1.5 sigma of offset misses 2%.
+     - serious
+     - The model carries each tap's pulse charge by polarity, measured on the switch cells and enable with the extracted core, and agrees with the transistors at slow_cold within 0.08% FS. The loop found with the OTA delays lowers the dc transfer error at slow_cold and -0.8 FS to 1.09% FS. The pulse itself is not yet within 50 ps of half a period (row rtz_pulse, open).
+     - dc_transfer, model_agreement, rtz_pulse
+     - partly; the slow_cold mismatch run outside CI was not made
+   * - G3
+     - The ideal loop on the coefficients of the circuit reaches 66.60 to 67.26 dB at 20 ps over the trimmed RC spread, and 0.1 to 0.2 dB of margin at two sigma over seeds and noise. One 2048-cycle transistor record at 64.8 dB sits at the 8th percentile of the ideal loop's records and cannot show a loss of a few tenths.
+     - serious
+     - The loop search was run again with the OTAs' measured delays, 32 uV of input noise and 8 seeds; the new coefficients give the model 66.6 to 66.9 dB at the three corners. Four transistor records at tt with different input phases (make sndr-tt) were set against the model.
+     - sndr_model, jitter_penalty at every corner; make sndr-tt
+     - yes for the model rows at every corner; make sndr-tt ran on the loop before the new search
+   * - G4
+     - A whole-circuit run that once diverged to NaN about 0.4 ns after a rising edge completes when the DAC core's capacitors are scaled by 0.999, 1.001 or 1.002, so the stop is rare but any change of the circuit can bring it back.
+     - serious
+     - make stress reruns that case with the three scaled cores on the circuit that lands; a stop there is traced to its node.
+     - make stress
+     - no; the stress target holds the case but was not run on the present circuit
+   * - G5
+     - The whole-circuit benches put 1 Gohm from every node to ground, which can hide a node with no DC path.
+     - minor
+     - One short whole-circuit run at each corner without the shunts, outside CI.
+     - a run outside CI
+     - no, not run
+   * - G6
+     - The README told the history of runs and commits where a reference document gives each figure with its source and run.
+     - minor
+     - The README and the datasheet give figures with their source and run; the history stays in the design notes.
+     - README, datasheet
+     - yes
+   * - M1
+     - After reset the taps hold bit 0, so at +0.8 FS the loop makes a run of 17 to 20 ones from about cycle 3, where the steady state shows 12 to 13. A threshold set from the steady state trips ovl about 20 cycles after every release.
+     - blocker
+     - RUN_LIMIT of 22 from the model's longest runs over release and steady state at plus and minus 0.8 FS and RC 0.936 to 1.064 (at most 21), with the counter cleared while int_rst is asserted.
+     - logic bench (releases at plus and minus 0.8 FS, steady state from -0.8 to 0.8 FS)
+     - yes, logic bench at RC 0.936, 1.0 and 1.064
+   * - M2
+     - An overload reset of 4 cycles is shorter than the common-mode excursion of about 400 ns of an integrator reset from deep saturation.
+     - serious
+     - int_rst after an overload is held for 16 cycles.
+     - logic bench (overload hold); transistor recovery run from 1.0 FS back to 0.5 FS
+     - yes; the recovery runs at three corners (loop before the new search) released with both common modes within 1.2 mV of their reset values
+   * - M3
+     - The 0.6 dB SNDR margin came from one seed pair; over 12 pairs the worse-RC figure at 20 ps spans 66.18 to 66.92 dB and 32 uV of noise costs 0.13 to 0.20 dB.
+     - serious
+     - The model averages at least 8 seeds with 0.5 dB amplitude steps from -7 to -3 dBFS; the loop margin is counted again with noise and more seeds.
+     - sndr_model; loop margin in the design notes
+     - yes, at every corner
+   * - M4
+     - A CPU check on a loaded 8-core machine says nothing about a 2-core one, and the model's records were not counted.
+     - serious
+     - The check is a rehearsal pinned to two cores within 100 minutes; the model and the flow are timed apart.
+     - two-core rehearsal
+     - no, not run
+   * - M5
+     - The budget and verification tables gave the agreement bench 1024 cycles, 2,300 more whole-circuit cycles than the CPU count.
+     - minor
+     - The agreement bench runs 32 + 256 cycles and compares state-corrected means.
+     - model_agreement
+     - yes, every corner
