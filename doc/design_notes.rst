@@ -133,7 +133,7 @@ Comparator favours a change
    Symptom: the threshold after a decision of 1 is +0.58 mV and after a 0 is -0.60 mV at tt, a hysteresis of -1.2 mV, and 1 mV inputs take 0.77 ns to decide. Cause: not found; a state-dependent imbalance is left in the latch, which the comparator bench cannot see because it alternates its decisions. Status: measured and carried by the model, not mended. It is small against the 0.5 V swing of x2.
 
 Parameter decks reached their operating point by stepping
-   Symptom: the first DAC deck of the model bench needed gmin stepping and the integrator ramp deck source stepping. Fix: nodesets for reset with the clock low and the DAC pairs shorted, and for both integrators in reset. Every parameter deck now converges by plain Newton at tt, slow_cold and fast_hot. Status: the DAC deck is still fragile. With the compensation resistors of loop attempt 2 it needed gmin stepping at tt again, and setting rcomp0 or rcomp1 back to attempt 1's value restored Newton. Its nodesets put d1 to d3 at 0 while the solution holds them high, since the flip-flops have no clear; nodesets at that state, with the flip-flops' inner nodes, converged by Newton for both loops with the same results, and are the next change of that deck.
+   Symptom: the first DAC deck of the model bench needed gmin stepping and the integrator ramp deck source stepping. Fix: nodesets for reset with the clock low and the DAC pairs shorted, and for both integrators in reset. Every parameter deck now converges by plain Newton at tt, slow_cold and fast_hot. Status: the DAC deck is still fragile. With the compensation resistors of loop attempt 2 it needed gmin stepping at tt again, and setting rcomp0 or rcomp1 back to attempt 1's value restored Newton. Its nodesets put d1 to d3 at 0 while the solution holds them high, since the flip-flops have no clear; nodesets at that state, with the flip-flops' inner nodes, converged by Newton for both loops with the same results, and are the next change of that deck. A variant of the planted compensation fault with tap 0's resistor at half length met the same failure at slow_cold, so the planted fault keeps tap 1's resistor, which the deck solves at every corner (65.78 dB at fast_hot, below the 66 dB row, in a patched copy).
 
 Charge error of gear steps in the DAC deck
    Symptom: per-cycle DAC charges moved by up to 0.6% of a tap between runs with different step sequences. Cause: second-order gear steps under a 1 ns ceiling. Fix: the DAC deck integrates with trapezoidal steps, which agree with 0.1 ns gear steps within 0.02% at the same cost. The whole-circuit benches keep gear.
