@@ -43,9 +43,9 @@ def test_run_limit_of_the_logic(tmp_path):
 
 
 def test_transistor_points_from_run_logs(tmp_path):
-    for name, offset in (("tt_vin_fs_-0.8", "-0.46875"), ("slow_cold_vin_fs_0.4", "1.2")):
+    for name, offset, log in (("tt_vin_fs_-0.8", "-0.46875", "run.log"), ("slow_cold_vin_fs_0.4", "1.2", "post.log")):
         (tmp_path / name).mkdir()
-        (tmp_path / name / "run.log").write_text(f"error_pct = 1\noffset_pct = {offset}\n")
+        (tmp_path / name / log).write_text(f"error_pct = 1\noffset_pct = {offset}\n")
     points = model_records.transistor_points(tmp_path)
     assert sorted(points) == [("slow_cold", 0.4, 1.2), ("tt", -0.8, -0.46875)]
     with pytest.raises(MeasurementError):

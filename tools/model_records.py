@@ -86,9 +86,11 @@ def sndr_sweep(binary, parameters, folder, jobs, amplitudes_db, jitters_ps):
 def transistor_points(folder):
     """(corner, input, signed error % FS) from the run logs of dctransfer runs under folder."""
     points = []
-    for log in sorted(Path(folder).rglob("run.log")):
-        match = re.match(r"(\w+?)_vin_fs_(-?[0-9.]+)$", log.parent.name)
-        found = re.findall(r"(?m)^offset_pct\s*=\s*([-+0-9.eE]+)", log.read_text(errors="replace"))
+    for run in sorted(path for path in Path(folder).rglob("*") if path.is_dir()):
+        match = re.match(r"(\w+?)_vin_fs_(-?[0-9.]+)$", run.name)
+        text = "".join((run / name).read_text(errors="replace") for name in ("run.log", "post.log")
+                       if (run / name).is_file())
+        found = re.findall(r"(?m)^offset_pct\s*=\s*([-+0-9.eE]+)", text)
         if match and found:
             points.append((match[1], float(match[2]), float(found[-1])))
     if not points:
