@@ -1,0 +1,282 @@
+sibstream datasheet
+===================
+
+sibstream is a second-order, single-bit continuous-time delta-sigma modulator for IHP SG13G2 (sg13_lv devices only). It samples at 24 MHz and converts a 250 kHz band, an oversampling ratio of 48. Its feedback into the first integrator is a 4-tap FIR return-to-zero resistive DAC, so that the jitter of each clock edge is spread over four decisions, and a compensation DAC from the same taps into the second integrator restores the loop response that the FIR delay erodes. A resonator resistor from the second integrator back to the first places the noise transfer zeros in the band. Full scale is 1 V differential peak. The technique follows Assom et al., "A 4th-order continuous-time delta-sigma modulator with improved clock jitter immunity using RTZ FIR DAC" (ICECS 2018), sections II.B and III, applied to a second-order loop.
+
+Function
+--------
+
+The comparator (StrongARM with an SR latch) decides at the rising clock edge. Tap d0 is the latch output and d1 to d3 are static flip-flops clocked on the same edge, so every tap changes while the clock is high. Each DAC pair drives current only while the clock is low and is shorted while it is high, so both edges of every pulse come from clock edges and the excess loop delay of d0 is half a period. Both integrators are active-RC on two-stage Miller-compensated fully differential OTAs with resistive common-mode feedback. Each integrator has a 3-bit capacitor trim. ``sibstream_ctrl`` synchronises the reset, holds the integrators and taps cleared for 8 cycles after release, and flags overload.
+
+.. code-block:: text
+
+                 rin                       r12
+    inp, inn --/\/\--+--[ integ1 ]--+--/\/\--+--[ integ2 ]--+--[ comparator ]--+-- d0 --> bs
+                     |   C1, trim1  |        |   C2, trim2  |   StrongARM, SR  |
+                     +<----------- rg, cross-coupled -------+                  |
+                     +<-- FIR RTZ DAC, taps d0 d1 d2 d3 <-- dff dff dff <------+
+                            switch nodes --> compensation resistors --> integ2 input
+
+    rst_n, bs --> sibstream_ctrl --> int_rst (integrators, taps, DAC shorts), ovl
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - one supply
+   * - inp, inn
+     - input
+     - common mode 0.6 V (0.55 to 0.65 V), 1 V differential peak full scale
+     - signal, about 16 kohm a side to a virtual ground
+   * - vrefp, vrefn
+     - input
+     - 1.0 V and 0.2 V, ramped with vdd
+     - DAC references; their mean sets the loop common mode
+   * - ibias
+     - input
+     - 10 uA into the pin
+     - bias current
+   * - clk
+     - input
+     - CMOS, 24 MHz, 50% duty
+     - sampling clock
+   * - rst_n
+     - input
+     - CMOS, active low, asynchronous
+     - reset; the integrators and taps are released 8 clock cycles after its synchronised rise
+   * - trim1_0..2, trim2_0..2
+     - input
+     - static CMOS
+     - capacitor trim codes of the two integrators
+   * - bs
+     - output
+     - CMOS
+     - bitstream, 1 is positive, valid 3 ns after the rising clock edge
+   * - ovl
+     - output
+     - CMOS
+     - overload seen since the last reset, sticky until rst_n falls
+
+The ovl output and the synchronised reset come from ``sibstream_ctrl``. The top cell ``sibstream_ovl`` in ``spice/sibstream_ovl.spice`` carries them, with the logic through d_cosim as its synthesised gate netlist and a kit buffer at transistor level driving the analog reset; the whole-circuit benches of CI still run the top cell ``sibstream``, in which rst_n drives the analog reset directly and must be held low for at least 3 clock cycles with the clock running.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - supply
+     - 1.08 to 1.32 V
+   * - junction temperature
+     - -40 to 125 C
+   * - clock
+     - 24 MHz, 50% duty; each 0.1% of duty error is a 0.2% DAC gain error
+   * - clock jitter
+     - 20 ps rms for the SNDR row; 30 ps rms is a stretch figure
+   * - references
+     - vrefp 1.0 V and vrefn 0.2 V, each through at most 10 ohm with 100 pF of decoupling, ramped together with vdd so that no switch junction is forward-biased at power-up
+   * - bias
+     - 10 uA into ibias
+   * - input
+     - source impedance up to 50 ohm a side; the input resistors are part of the first integrator
+
+Results
+-------
+
+The corners are tt (1.2 V, 27 C, typical transistors and passives), slow_cold (ss, 1.08 V, -40 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 125 C, bcs resistors and capacitors). Each integrator's trim code is the one that the 27 C search picks for the corner's passives, as production test would. The table below gives the worst value of each row at each corner in the CI rehearsal of commit be550ff on a clean clone. Rows function_tt, rc_trim_temp, logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack, ff1_hold_margin, tap_sign, x1_range, x2_range, operating_point_modulator had not been judged when this was written, because sign-off runs them after the dc transfer runs and the 2,113-cycle modulator run outlasted the session; the CI run of the landing commit judges them. Mismatch rows run 8 samples at tt, and supply_current, function_tt and the logic and flow rows run at tt alone.
+
+.. include:: results_table.rst
+
+The source column says where each figure comes from: the schematic leaf cells with the kit's junction areas and estimated wire loads, the extracted netlists of the drawn OTA1 and DAC core wherever a bench instantiates them, or the model, whose parameters come from block simulations of the same run at the same corner. signoff labels the model rows "model or script". The noise row is an estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
+
+The model (``model/sibstream.sv``, run in Verilator) advances both integrator states exactly between clock edges, with the resonator, each OTA's finite-gain leak and unity-gain delay, each edge's own Gaussian time error, each tap's measured charge for +1 and -1, the comparator's offset and hysteresis, and the input-referred noise from .noise. Its parameters at each corner come from block simulations in the same bench: each integrator with its OTA and the corner's trim code (ramp slope, DC gain, unity-gain delay), the switch cells and enable with the extracted DAC core (charge of every tap and polarity), the comparator with its load, and .noise through both integrators. A negative hysteresis means that the comparator favours a change of its decision. The SNDR rows average the powers of 8 seeds of 65,536 cycles at each amplitude from -12 to -1 dBFS, in 0.5 dB steps from -7 to -3 dBFS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - peak SNDR at 0 ps
+     - 67.82 dB
+     - 68.16 dB
+     - 67.95 dB
+   * - peak SNDR at 20 ps
+     - 66.64 dB at -5 dBFS
+     - 66.62 dB at -4.5 dBFS
+     - 66.88 dB at -4.5 dBFS
+   * - peak SNDR at 30 ps
+     - 65.61 dB
+     - 65.55 dB
+     - 65.49 dB
+   * - OTA1 and OTA2 unity-gain delay
+     - 1.36 and 2.10 ns
+     - 1.18 and 2.00 ns
+     - 1.69 and 2.57 ns
+   * - sum of the FIR tap weights, +1 and -1 (ideal 1)
+     - 0.9912, 0.9911
+     - 1.0055, 1.0069
+     - 0.9887, 0.9887
+   * - comparator offset and hysteresis at x2
+     - -0.05 mV, -1.17 mV
+     - 0.01 mV, -0.78 mV
+     - -0.23 mV, -0.88 mV
+   * - input-referred white noise density equivalent to the in-band .noise result
+     - 58.0 nV/sqrt(Hz)
+     - 52.6 nV/sqrt(Hz)
+     - 65.6 nV/sqrt(Hz)
+
+The 70 dB stretch SNDR lies beyond the jitter ceiling of a second-order loop at an oversampling ratio of 48 and is not met; the stretch jitter penalty at 30 ps is met at every corner.
+
+Offsets before trim
+-------------------
+
+The table gives the bitstream mean over 256 cycles less the input, corrected by the change of x1 over the window and by the FIR tail at its ends, from the dc transfer runs of the CI rehearsal of commit be550ff (rows judged by the time the session ended). At 0 FS it is the offset; at the other inputs it also holds the gain error, which at slow_cold comes from the long RTZ pulse. For a mismatch sample the mean of its two values is its offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - at -0.8 FS
+     - at -0.4 FS
+     - at 0 FS
+     - at 0.4 FS
+     - at 0.8 FS
+   * - tt
+     - -0.052% FS
+     - -0.101% FS
+     - -0.001% FS
+     - 0.085% FS
+     - -0.011% FS
+   * - slow_cold
+     - 1.095% FS
+     - 0.504% FS
+     - 0.061% FS
+     - -0.387% FS
+     - -0.920% FS
+   * - fast_hot
+     - -0.122% FS
+     - -0.138% FS
+     - -0.013% FS
+     - 0.148% FS
+     - 0.132% FS
+   * - tt, sample 1
+     - -0.193% FS
+     -
+     -
+     -
+     - -0.128% FS
+   * - tt, sample 2
+     - -0.002% FS
+     -
+     -
+     -
+     - 0.042% FS
+   * - tt, sample 3
+     - 0.019% FS
+     -
+     -
+     -
+     - 0.023% FS
+   * - tt, sample 4
+     - 0.124% FS
+     -
+     -
+     -
+     - 0.160% FS
+   * - tt, sample 5
+     - 0.086% FS
+     -
+     -
+     -
+     - 0.264% FS
+   * - tt, sample 6
+     - -0.051% FS
+     -
+     -
+     -
+     - 0.086% FS
+   * - tt, sample 7
+     - 0.068% FS
+     -
+     -
+     -
+     - 0.155% FS
+   * - tt, sample 8
+     - -0.011% FS
+     -
+     -
+     -
+     - -0.015% FS
+
+Trim
+----
+
+Each integrator's capacitor is C0 (0.80 + 0.065 code) for code 0 to 7, an RC spread of 0.81 to 1.21 of nominal in steps of 6.5%. The code is chosen once at 27 C by ramping each integrator with a DC input and picking the code whose time constant lies closest to nominal (380 ns for the first integrator, 76 ns for the second). ``make trim`` runs this search for each passive set and writes ``spice/trim.spice``. The codes are 4 and 4 for typical passives, 1 and 1 for wcs and 7 and 7 for bcs. With the chosen code the time constant stays within 5% of nominal at 27 C and within 10% from -40 to 125 C (rows rc_trim_27c and rc_trim_temp). Trim corrects only the RC product; offsets are not trimmed.
+
+Reset and overload
+------------------
+
+While int_rst is asserted the integrator capacitors are shorted, every DAC pair is shorted and the tap flip-flops empty, so the loop starts from zero state. After release the taps hold bit 0, which the DAC drives as -1 feedback until real decisions shift in. sibstream_ctrl asserts int_rst as soon as rst_n falls and releases it 8 clock cycles after the two-flop synchronised rise. It counts equal consecutive bits after release. A run of more than 22 equal bits sets ovl, which stays high until rst_n falls, and asserts int_rst for 16 cycles, which covers the common-mode excursion of about 400 ns of an integrator reset from deep saturation. The loop then restarts as after a reset.
+
+The limit of 22 lies above the longest run that the model makes after a release and in steady state at plus and minus 0.8 FS over trimmed RC from 0.936 to 1.064 (at most 21, at +0.8 FS and RC 0.936, 20 ps of jitter, three seeds, ideal loop parameters), and four bits above the longest run of the transistor dc transfer runs (18). The model's DC sweep with the logic trips ovl from 0.82 to 0.85 FS and from -0.86 to -0.90 FS, and its bitstream mean rises monotonically up to there. Some records at 0.9 FS and at a -1 dBFS sine do not trip.
+
+In the recovery runs (make recovery: 1.0 FS until ovl, then 0.5 FS, schematic leaves with the extracted OTA1 and DAC core and the logic through d_cosim, with the loop values before the present search), ovl asserted at cycle 33 or 34, int_rst was held for 16 cycles, and the loop recovered at every corner. At the release after the overload both common modes were within 1.2 mV of their values in reset. The second integrator's common mode settles slowest at fast_hot, where it swings by 286 mV and needs 11 of the 16 cycles to come within 1 mV.
+
+Clock and references
+--------------------
+
+The RTZ pulse lasts from the falling clock edge to the next rising edge, so the clock's duty cycle sets the DAC gain directly. The reference inputs carry the DAC current in pulses of up to about 0.1 mA at the clock rate; each needs 100 pF of decoupling close to the macro and a source impedance of 10 ohm or less, and the references must ramp with vdd.
+
+Curves
+------
+
+.. figure:: model_sndr_amplitude.png
+
+   SNDR against input amplitude at 20 ps rms clock jitter, model, parameters from the block simulations of each corner (``make model-records``, parameter files of the model bench runs of the CI rehearsal of commit be550ff).
+
+.. figure:: model_sndr_jitter.png
+
+   Peak SNDR (over -7 to -3 dBFS) against rms clock jitter, model, same runs.
+
+.. figure:: model_dc_transfer.png
+
+   Bitstream mean against DC input, model over 4096 cycles at 20 ps of jitter, drawn up to the input at which the model's longest run of equal bits exceeds the overload limit, with the transistor points of the dc transfer runs (dc transfer runs of the same rehearsal, schematic leaves with the extracted OTA1 and DAC core).
+
+.. figure:: spectrum_tt.png
+
+   Spectrum of the transistor bitstream of the modulator bench at tt, -6 dBFS, 2048 cycles (modulator run of the CI rehearsal of commit 309b312, with the loop coefficients before the present search, schematic leaves with the extracted OTA1 and DAC core).
+
+.. figure:: noise_density.png
+
+   Input-referred noise density from .noise through both integrators, at each corner (the model bench's noise runs of parameter files of the model bench runs of the CI rehearsal of commit be550ff).
+
+.. figure:: dac_core_layout.png
+
+   DAC core, common-centroid array of rppd units with the input resistors (Magic script ``layout/dac_core.tcl``).
+
+.. figure:: ota1_layout.png
+
+   OTA1 (Magic script ``layout/ota1.tcl``).
+
+Control logic
+-------------
+
+``sibstream_ctrl`` synthesises to 64 cells of the kit's standard-cell library, 16 of them flip-flops (1214 um^2 with typical Liberty). The stock OpenROAD flow for ihp-sg13g2 (``make flow``, with slow and fast Liberty corners and a 5% derate) places and routes it with 115 cells on a die of about 101 um square. It reports no routing, antenna, slew, capacitance or fanout violation and no KLayout geometric violation; the global density and coverage rules of the KLayout deck are left to the chip, whose fill covers the macro. Setup slack is 31.9 ns at the slow corner, hold slack 0.12 ns at the fast corner (flow bench run of the logic's first build, not the CI rehearsal). The self-checking bench around the model counts 0 failures and the reset test 0 unknown outputs on the RTL and on the synthesised netlist.
+
+Open items
+----------
+
+Every item that is not met or not built is listed in ``signoff/pending`` and printed by CI. At this release they are: the RTZ pulse at slow_cold (row rtz_pulse); the control logic in the whole-circuit decks of CI, so that the macro's SPICE top carries ovl; the short whole-circuit runs without the node shunts; a rerun of the four transistor records at tt on the present loop; the simulation cost per cycle and the CI time on two cores; OTA1's gain and the integrators' linear range at the crossings of 1.08 V and 125 C; and the rerun of the stress case that once stopped.
