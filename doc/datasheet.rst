@@ -231,7 +231,7 @@ Reset and overload
 
 While int_rst is asserted the integrator capacitors are shorted, every DAC pair is shorted and the tap flip-flops empty, so the loop starts from zero state. After release the taps hold bit 0, which the DAC drives as -1 feedback until real decisions shift in. sibstream_ctrl asserts int_rst as soon as rst_n falls and releases it 8 clock cycles after the two-flop synchronised rise. It counts equal consecutive bits after release. A run of more than 22 equal bits sets ovl, which stays high until rst_n falls, and asserts int_rst for 16 cycles, which covers the common-mode excursion of about 400 ns of an integrator reset from deep saturation. The loop then restarts as after a reset.
 
-The limit of 22 lies above the longest run that the model makes after a release and in steady state at plus and minus 0.8 FS over trimmed RC from 0.936 to 1.064 (at most 21, at +0.8 FS and RC 0.936, 20 ps of jitter, three seeds, ideal loop parameters), and four bits above the longest run of the transistor dc transfer runs (18). The model's DC sweep with the logic trips ovl from 0.82 to 0.85 FS and from -0.86 to -0.90 FS, and its bitstream mean rises monotonically up to there. Some records at 0.9 FS and at a -1 dBFS sine do not trip.
+The limit of 22 lies above the longest run that the model makes after a release and in steady state at plus and minus 0.8 FS over trimmed RC from 0.936 to 1.064 (at most 21, at +0.8 FS and RC 0.936, 20 ps of jitter, three seeds, ideal loop parameters), and four bits above the longest run of the transistor dc transfer runs (18). The model's DC sweep from -1 to 1 FS in 0.01 FS steps with the corner parameters of the rehearsal of commit be550ff (make model-records, 4096 cycles a point at 20 ps) reaches a run over the limit from 0.84 to 0.85 FS and from -0.89 to -0.91 FS, and its bitstream mean rises monotonically up to there at every corner, within 1.0% FS of the input from -0.8 to 0.8 FS. Some records at 0.9 FS and at a -1 dBFS sine do not trip.
 
 In the recovery runs (make recovery: 1.0 FS until ovl, then 0.5 FS, schematic leaves with the extracted OTA1 and DAC core and the logic through d_cosim, with the loop values before the present search), ovl asserted at cycle 33 or 34, int_rst was held for 16 cycles, and the loop recovered at every corner. At the release after the overload both common modes were within 1.2 mV of their values in reset. The second integrator's common mode settles slowest at fast_hot, where it swings by 286 mV and needs 11 of the 16 cycles to come within 1 mV.
 
@@ -253,7 +253,7 @@ Curves
 
 .. figure:: model_dc_transfer.png
 
-   Bitstream mean against DC input, model over 4096 cycles at 20 ps of jitter, drawn up to the input at which the model's longest run of equal bits exceeds the overload limit, with the transistor points of the dc transfer runs (dc transfer runs of the same rehearsal, schematic leaves with the extracted OTA1 and DAC core).
+   Bitstream mean against DC input, model over 4096 cycles at 20 ps of jitter, drawn up to the input at which the model's longest run of equal bits exceeds the overload limit, with the raw 256-cycle means of the transistor dc transfer runs, which move in steps of 0.78% FS (dc transfer runs of the same rehearsal, schematic leaves with the extracted OTA1 and DAC core).
 
 .. figure:: spectrum_tt.png
 
