@@ -94,7 +94,7 @@ Operating conditions
 Results
 -------
 
-The corners are tt (1.2 V, 27 C, typical transistors and passives), slow_cold (ss, 1.08 V, -40 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 125 C, bcs resistors and capacitors). Each integrator's trim code is the one that the 27 C search picks for the corner's passives, as production test would. The table below gives the worst value of each row at each corner in the CI rehearsal of commit be550ff on a clean clone. Rows function_tt, rc_trim_temp, logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack, ff1_hold_margin, tap_sign, x1_range, x2_range, operating_point_modulator had not been judged when this was written, because sign-off runs them after the dc transfer runs and the 2,113-cycle modulator run outlasted the session; the CI run of the landing commit judges them. Mismatch rows run 8 samples at tt, and supply_current, function_tt and the logic and flow rows run at tt alone.
+The corners are tt (1.2 V, 27 C, typical transistors and passives), slow_cold (ss, 1.08 V, -40 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 125 C, bcs resistors and capacitors). Each integrator's trim code is the one that the 27 C search picks for the corner's passives, as production test would. The table below gives the worst value of each row at each corner in the CI rehearsal of commit be550ff on a clean clone. Rows function_tt, operating_point_modulator had not been judged when this was written, because sign-off runs them after the dc transfer runs and the 2,113-cycle modulator run outlasted the session; the CI run of the landing commit judges them. Mismatch rows run 8 samples at tt, and supply_current, function_tt and the logic and flow rows run at tt alone.
 
 .. include:: results_table.rst
 

@@ -23,7 +23,7 @@ The input resistors and the FIR tap resistors are drawn as one common-centroid a
 
 ## Results
 
-The table gives the worst value of each row at each corner from the CI rehearsal of commit be550ff on a clean clone (`.ci/run` with CI=true and an empty HOME, 8 cores shared with other simulations). Transistor rows run on the schematic leaf cells with the kit's junction areas and estimated wire loads, and on the extracted netlists of the drawn OTA1 and DAC core wherever a bench instantiates them. Model rows come from the real-number model, whose parameters the same bench measures at the same corner on those netlists (model bench: integrators, switch cells with the extracted core, comparator and .noise). Rows function_tt, rc_trim_temp, logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack, ff1_hold_margin, tap_sign, x1_range, x2_range, operating_point_modulator had not been judged when this was written, because sign-off runs them after the dc transfer runs and the 2,113-cycle modulator run outlasted the session; the CI run of the landing commit judges them. Mismatch rows run 8 samples at tt, and supply_current, function_tt and the logic and flow rows run at tt alone. The drawn cells passed their own configurations in the same rehearsal (`signoff/dac_core.toml` and `signoff/ota1.toml`: SIGNOFF PASS, DRC and LVS clean, and the planted layout fault of the DAC core caught).
+The table gives the worst value of each row at each corner from the CI rehearsal of commit be550ff on a clean clone (`.ci/run` with CI=true and an empty HOME, 8 cores shared with other simulations). Transistor rows run on the schematic leaf cells with the kit's junction areas and estimated wire loads, and on the extracted netlists of the drawn OTA1 and DAC core wherever a bench instantiates them. Model rows come from the real-number model, whose parameters the same bench measures at the same corner on those netlists (model bench: integrators, switch cells with the extracted core, comparator and .noise). Rows function_tt, operating_point_modulator had not been judged when this was written, because sign-off runs them after the dc transfer runs and the 2,113-cycle modulator run outlasted the session; the CI run of the landing commit judges them. Mismatch rows run 8 samples at tt, and supply_current, function_tt and the logic and flow rows run at tt alone. The drawn cells passed their own configurations in the same rehearsal (`signoff/dac_core.toml` and `signoff/ota1.toml`: SIGNOFF PASS, DRC and LVS clean, and the planted layout fault of the DAC core caught).
 
 The model agrees with the transistors on the state-corrected bitstream mean at -0.8 FS within 0.30% FS at every corner, and carries the DAC's pulse charge (the DAC is about 1.5% stronger at slow_cold than at tt, because the return-to-zero pulse comes out 0.39 ns longer than half a period there, which is the open row rtz_pulse). Four transistor records of the modulator at tt with the sine at four phases read 65.4 dB from their summed powers, and the model 64.9 dB over 16 seeds of the same records (`make sndr-tt` on the loop before the present one, design notes). The control logic meets its rows in the logic bench and the flow. In the whole-circuit benches of CI, rst_n still drives the analog reset; the top cell with the logic through d_cosim and an ovl port, `spice/sibstream_ovl.spice`, runs in the recovery bench outside CI. Every open item is listed in `signoff/pending`.
 
@@ -46,11 +46,21 @@ The model agrees with the transistors on the state-corrected bitstream mean at -
 | cmfb1_phase_margin | at least 45 deg | 59.42 | 61.86 | 57.8 | schematic |
 | cmfb2_phase_margin | at least 45 deg | 55.41 | 57.63 | 56.77 | schematic |
 | noise | at most 40 uV rms | 28.55 | 25.91 | 32.3 | schematic, extracted |
-| rc_trim_27c | at most 5 % | 3.119 |  |  | schematic, extracted |
+| rc_trim_27c | at most 5 % | 3.119 | 2.525 | 1.57 | schematic, extracted |
+| rc_trim_temp | at most 10 % | 6.588 | 6.34 | 3.188 | schematic, extracted |
+| logic_bench | at most 0 | 0 |  |  | RTL and synthesised netlist with the model |
+| logic_reset | at most 0 | 0 |  |  | RTL and synthesised netlist with the model |
+| flow_violations | at most 0 | 0 |  |  | routed netlist |
+| flow_setup_slack | at least 0 ns | 31.9 |  |  | routed netlist |
+| flow_hold_slack | at least 0 ns | 0.1151 |  |  | routed netlist |
 | tap_order | at most 0 | 0 | 0 | 0 | schematic, extracted |
 | tap_order_mismatch | at most 0 | 0 |  |  | schematic, extracted |
+| ff1_hold_margin | at least 100 ps | 346 | 507 | 267.3 | schematic, extracted |
+| tap_sign | at most 0 | 0 | 0 | 0 | schematic, extracted |
 | cmfb1_cm_shift | at most 10 mV | 0.01284 | 0.005243 | 0.1165 | schematic |
 | cmfb2_cm_shift | at most 10 mV | 0.01592 | 0.004575 | 0.191 | schematic |
+| x1_range | at least 0.8 V | 1.045 | 0.8539 | 0.9932 | schematic, extracted |
+| x2_range | at least 0.8 V | 1.031 | 0.8466 | 0.9365 | schematic, extracted |
 | x1_peak | at most 0.8 V | 0.448 | 0.49 | 0.4716 | schematic, extracted |
 | x1_peak_mismatch | at most 0.8 V | 0.4556 |  |  | schematic, extracted |
 | x2_peak | at most 0.8 V | 0.4776 | 0.5676 | 0.5525 | schematic, extracted |
