@@ -94,7 +94,7 @@ Operating conditions
 Results
 -------
 
-The corners are tt (1.2 V, 27 C, typical transistors and passives), slow_cold (ss, 1.08 V, -40 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 125 C, bcs resistors and capacitors). Each integrator's trim code is the one that the 27 C search picks for the corner's passives, as production test would. The table below gives the worst value of each row at each corner in the CI rehearsal of commit be550ff on a clean clone. Rows function_tt, operating_point_modulator had not been judged when this was written, because sign-off runs them after the dc transfer runs and the 2,113-cycle modulator run outlasted the session; the CI run of the landing commit judges them. Mismatch rows run 8 samples at tt, and supply_current, function_tt and the logic and flow rows run at tt alone.
+The corners are tt (1.2 V, 27 C, typical transistors and passives), slow_cold (ss, 1.08 V, -40 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 125 C, bcs resistors and capacitors). Each integrator's trim code is the one that the 27 C search picks for the corner's passives, as production test would. The table below gives the worst value of each row at each corner in the CI rehearsal of commit be550ff on a clean clone. Rows function_tt, operating_point_modulator had not been judged when this was written, because sign-off runs them after the dc transfer runs and the 2,113-cycle modulator run was still going when this was written; the CI run of the landing commit judges them. Mismatch rows run 8 samples at tt, and supply_current, function_tt and the logic and flow rows run at tt alone.
 
 .. include:: results_table.rst
 
@@ -143,7 +143,7 @@ The 70 dB stretch SNDR lies beyond the jitter ceiling of a second-order loop at 
 Offsets before trim
 -------------------
 
-The table gives the bitstream mean over 256 cycles less the input, corrected by the change of x1 over the window and by the FIR tail at its ends, from the dc transfer runs of the CI rehearsal of commit be550ff (rows judged by the time the session ended). At 0 FS it is the offset; at the other inputs it also holds the gain error, which at slow_cold comes from the long RTZ pulse. For a mismatch sample the mean of its two values is its offset.
+The table gives the bitstream mean over 256 cycles less the input, corrected by the change of x1 over the window and by the FIR tail at its ends, from the dc transfer runs of the CI rehearsal of commit be550ff (the rows it had judged when this table was written). At 0 FS it is the offset; at the other inputs it also holds the gain error, which at slow_cold comes from the long RTZ pulse. For a mismatch sample the mean of its two values is its offset.
 
 .. list-table::
    :header-rows: 1
