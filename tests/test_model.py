@@ -233,3 +233,23 @@ def test_averaged_sndr_weighs_powers_not_decibels():
     signal, power = model.spectrum.band_powers(rows, 11)
     assert model.averaged_sndr_db(rows, 11) == pytest.approx(10 * math.log10(signal.mean() / power.mean()))
     assert model.averaged_sndr_db(rows, 11) < np.mean(10 * np.log10(signal / power)) - 3
+
+
+# the binary shared by the benches
+
+def test_shared_binary_is_the_build(binary):
+    assert model.shared_binary(binary.parent.parent) == binary
+
+
+def test_shared_binary_missing_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no model binary"):
+        model.shared_binary(tmp_path)
+
+
+def test_shared_binary_from_other_sources_fails(binary, tmp_path):
+    folder = tmp_path / "stale"
+    (folder / "obj").mkdir(parents=True)
+    (folder / "obj" / model.BINARY).write_bytes(binary.read_bytes())
+    (folder / "sources.sha256").write_text("0" * 64 + "\n")
+    with pytest.raises(MeasurementError, match="other sources"):
+        model.shared_binary(folder)

@@ -83,7 +83,7 @@ def run_model(folder, header, netlist, vin_fs=INPUT_FS):
     parameters = block_params.measure(folder / "blocks", header, netlist)
     path = folder / "params.txt"
     model.write_parameters(path, parameters, comment="block simulations of this run")
-    binary = model.build(folder / "model")
+    binary = model.shared_binary()
     record = model.Record(dc=vin_fs * bitstream.FULL_SCALE, seed=1, jitter_ps=0.0)
     bits, x1, _ = model.run_records(binary, path, [record], cycles=SETTLE + WINDOW + 1, folder=folder / "model",
                                     states=True)

@@ -1,5 +1,7 @@
 """Parameter file, build and record runner of the real-number model in model/."""
 
+import argparse
+import hashlib
 import math
 import re
 import subprocess
@@ -18,6 +20,7 @@ from spectrum import MeasurementError  # noqa: E402
 
 SOURCES = (ROOT / "model" / "sibstream.sv", ROOT / "model" / "record_bench.sv")
 BINARY = "sibstream_record"
+SHARED_BUILD = ROOT / "build" / "model"
 LOOP_VALUES = ROOT / "spice" / "loop.spice"
 TRIM_CODES = ROOT / "spice" / "trim.spice"
 
@@ -150,6 +153,29 @@ def build(folder, jobs=1):
     binary = folder / "obj" / BINARY
     if done.returncode != 0 or not binary.is_file():
         raise MeasurementError(f"the model build in {folder} failed; see build.log")
+    (folder / "sources.sha256").write_text(sources_digest() + "\n")
+    return binary
+
+
+def sources_digest():
+    digest = hashlib.sha256()
+    for path in SOURCES:
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def shared_binary(folder=SHARED_BUILD):
+    """The binary that make model built, refused where it is missing or older than the model's sources.
+
+    The digest is of the sources' contents, since a copy of the project for a planted fault keeps no times.
+    """
+    folder = Path(folder)
+    binary = folder / "obj" / BINARY
+    stamp = folder / "sources.sha256"
+    if not binary.is_file() or not stamp.is_file():
+        raise MeasurementError(f"no model binary in {folder}; make model builds it")
+    if stamp.read_text().strip() != sources_digest():
+        raise MeasurementError(f"the model binary in {folder} was built from other sources; make model rebuilds it")
     return binary
 
 
@@ -257,3 +283,20 @@ def averaged_sndr_db(rows, signal_bin=SIGNAL_BIN):
     if signal.mean() <= 0 or noise.mean() <= 0:
         raise MeasurementError("no signal or no noise in the band")
     return 10 * math.log10(signal.mean() / noise.mean())
+
+
+def main():
+    parser = argparse.ArgumentParser(description="builds the model's record binary once for every bench")
+    parser.add_argument("folder", nargs="?", default=str(SHARED_BUILD))
+    parser.add_argument("--jobs", type=int, default=1)
+    arguments = parser.parse_args()
+    try:
+        print(build(arguments.folder, arguments.jobs))
+    except (MeasurementError, OSError) as error:
+        print(f"model build: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -86,8 +86,7 @@ def main():
         print(f"pulse_ns = {extra['pulse_ns']:.6g}")
         print(f"pulse_error_ps = {abs(extra['pulse_ns'] - parameters['ts_ns'] / 2) * 1e3:.4g}")
 
-        binary = model.build(folder / "model")
-        built = time.monotonic()
+        binary = model.shared_binary()
         bits = model.run_records(binary, parameters_path, sweep_records(), folder=folder / "records")
         table = sndr_table(bits)
         write_table(folder / "sndr_table.txt", table)
@@ -99,8 +98,7 @@ def main():
     for name, value in results.items():
         print(f"{name} = {value:.4f}")
     done = time.monotonic()
-    print(f"model_bench: blocks {blocks - start:.0f} s, build {built - blocks:.0f} s, "
-          f"records and spectra {done - built:.0f} s", file=sys.stderr)
+    print(f"model_bench: blocks {blocks - start:.0f} s, records and spectra {done - blocks:.0f} s", file=sys.stderr)
     return 0
 
 
