@@ -62,11 +62,11 @@ rd3 d3_s d3 1k
 
 * main dac, cross-coupled, into the first integrator
 xcore vss inp inn s1p s1n t0p t0n t1p t1n t2p t2n t3p t3n dac_core
-xenable vdd vss ckb rstb en enb dac_enable
-xfir0 vdd vss vrefp vrefn d0 en enb t0n t0p dac_switch
-xfir1 vdd vss vrefp vrefn d1 en enb t1n t1p dac_switch
-xfir2 vdd vss vrefp vrefn d2 en enb t2n t2p dac_switch
-xfir3 vdd vss vrefp vrefn d3 en enb t3n t3p dac_switch
+xenable vdd vss ckb rstb en enb sh shb dac_enable
+xfir0 vdd vss vrefp vrefn d0 en enb sh shb t0n t0p dac_switch
+xfir1 vdd vss vrefp vrefn d1 en enb sh shb t1n t1p dac_switch
+xfir2 vdd vss vrefp vrefn d2 en enb sh shb t2n t2p dac_switch
+xfir3 vdd vss vrefp vrefn d3 en enb sh shb t3n t3p dac_switch
 xint1 vdd vss ib1 vcm s1p s1n x1p x1n rstb t10 t11 t12 t10b t11b t12b integ1
 xr12p x1p s2p vss rppd w=1u l={r12_l} b=0 m=1
 xr12n x1n s2n vss rppd w=1u l={r12_l} b=0 m=1
