@@ -91,6 +91,7 @@ xqload q qbuf vdd vss inv
 .param slow={max(0, (1.2 - vdd)/0.12)}
 .nodeset v(c2n)=0.58 v(c2p)=0.58 v(ck)=0 v(ckb)={vdd} v(clk)=0 v(d0)=0
 .nodeset v(d1)=0 v(d2)=0 v(d3)=0 v(en)=0 v(enb)={vdd} v(ib1)={0.42+0.05*slow}
+.nodeset v(sh)={vdd} v(shb)=0 v(xenable.ex)=0 v(xenable.enstack)=0 v(xenable.nstack)=0 v(xenable.pstack)={vdd}
 .nodeset v(ib1c)={vdd} v(ib2)={0.37+0.05*slow} v(ib2c)={0.37+0.05*slow} v(ibias)={0.36+0.05*slow} v(ibiasc)={0.36+0.05*slow} v(inn)=0.60
 .nodeset v(inp)=0.60 v(q)=0 v(qb)={vdd} v(qbuf)={vdd} v(qc)=0 v(qcb)={vdd}
 .nodeset v(rst)={vdd} v(rst_n)=0 v(rstb)=0 v(s1n)=0.59 v(s1p)=0.59 v(s2n)=0.58

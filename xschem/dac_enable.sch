@@ -115,7 +115,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 820 2 1 {name=l200 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 790 0 0 {name=l201 sig_type=std_logic lab=en}
+C {lab_pin.sym} -20 790 0 0 {name=l201 sig_type=std_logic lab=enlate}
 C {lab_pin.sym} 20 760 2 1 {name=l202 sig_type=std_logic lab=sh}
 C {lab_pin.sym} 20 790 2 1 {name=l203 sig_type=std_logic lab=vss}
 T {holds sh low through the pulse, after the stack has pulled it down} 90 780 0 0 0.2 0.2 {}
@@ -154,10 +154,10 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 990 2 1 {name=l212 sig_type=std_logic lab=sh}
-C {lab_pin.sym} -20 960 0 0 {name=l213 sig_type=std_logic lab=en}
+C {lab_pin.sym} -20 960 0 0 {name=l213 sig_type=std_logic lab=enlate}
 C {lab_pin.sym} 20 930 2 1 {name=l214 sig_type=std_logic lab=pstack}
 C {lab_pin.sym} 20 960 2 1 {name=l215 sig_type=std_logic lab=vdd}
-T {sh rises on en, ending the pulse, into about 150 fF; series pair} 90 950 0 0 0.2 0.2 {}
+T {sh rises on the delayed en, ending the pulse, into about 150 fF; series pair} 90 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 960 0 0 {name=MPS2
 l=0.13u
 w=32u
@@ -186,8 +186,8 @@ C {lab_pin.sym} 1140 960 2 1 {name=l223 sig_type=std_logic lab=vdd}
 T {only holds the short on in reset} 1210 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1130 0 0 {name=MPH
 l=0.13u
-w=20u
-ng=4
+w=5u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -196,7 +196,7 @@ C {lab_pin.sym} 20 1160 2 1 {name=l224 sig_type=std_logic lab=shb}
 C {lab_pin.sym} -20 1130 0 0 {name=l225 sig_type=std_logic lab=sh}
 C {lab_pin.sym} 20 1100 2 1 {name=l226 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1130 2 1 {name=l227 sig_type=std_logic lab=vdd}
-T {shb carries about 150 fF of gates} 90 1120 0 0 0.2 0.2 {}
+T {weak on purpose: shb carries about 150 fF, and its slow rise delays the pulse start most at slow_cold, where the short also settles slowest} 90 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1130 0 0 {name=MNH
 l=0.13u
 w=8u
@@ -253,3 +253,15 @@ T {only holds enb high while the shorts conduct} 1770 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1680 450 0 0 {name=CW8 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1680 420 2 1 {name=l308 sig_type=std_logic lab=enstack}
 C {lab_pin.sym} 1680 480 2 1 {name=l309 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1680 790 0 0 {name=RL
+w=1e-6
+l=10.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1680 760 2 1 {name=l320 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1680 820 2 1 {name=l321 sig_type=std_logic lab=enlate}
+T {2.7 kohm into about 40 fF of gates holds the short off for about 60 ps more at every corner, which sets the pulse width against half a period} 1740 770 0 0 0.2 0.2 {}
