@@ -105,7 +105,7 @@ T {enable run along the four cells} 580 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1120 450 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1120 420 2 1 {name=l128 sig_type=std_logic lab=ex}
 C {lab_pin.sym} 1120 480 2 1 {name=l129 sig_type=std_logic lab=vss}
-T {short drive, an and-or-invert gate: sh = not (en or (ph and rstb))} 0 680 0 0 0.3 0.3 {}
+T {short drive, an and-or-invert gate: sh = not (enlate or (ph and rstb))} 0 680 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 790 0 0 {name=MNS1
 l=0.13u
 w=6u
