@@ -19,7 +19,13 @@ build/.deps: requirements.txt
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-netlist: $(NETLISTS)
+COSIM := build/cosim/sibstream_ctrl_cosim.vvp
+
+netlist: $(NETLISTS) $(COSIM)
+
+# sibstream_ctrl for d_cosim in the whole-circuit decks, from its synthesised netlist
+$(COSIM): rtl/sibstream_ctrl.sv rtl/sibstream_ctrl_cosim.sv rtl/cosim_build.py tools/logic_bench.py
+	python3 rtl/cosim_build.py $(@D)
 
 # xschem comments out the top cell's .subckt lines; they are restored so that decks can include the file
 build/xschem/%.spice: xschem/%.sch
@@ -93,7 +99,6 @@ model-records: deps
 
 # overload at 1.0 FS and recovery at 0.5 FS with the control logic through d_cosim, three corners, outside CI
 recovery: netlist layout deps
-	python3 rtl/cosim_build.py build/recovery/cosim
 	signoff sim sweeps/recovery.toml recovery --corner tt,slow_cold,fast_hot -j 3 --out build/recovery/corners
 
 # four transistor records at tt with the input sine at four phases, about an hour on four cores, beside

@@ -3,6 +3,11 @@
 .param ts=41.6667n
 .param t_release={4*ts+3n} vin_cm=0.6
 
+* rst_n rises in the low phase before the rising edge at 4.5 ts. The logic synchronises it over two edges
+* and holds the analog reset for eight more, so it is released on the edge at 13.5 ts and the first
+* decision of the record falls on the edge at 14.5 ts
+.param t_analog_release={13.5*ts}
+
 * supply, references with their decoupling, and bias
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -26,14 +31,14 @@ rclock clk_s clk 50
 vreset rst_s 0 pwl(0 0 {t_release} 0 {t_release+100p} {vdd})
 rreset rst_s rst_n 50
 
-* differential input through 50 ohm
-vinp inp_s 0 dc {vin_cm+vin_fs/2} sin({vin_cm+vin_fs/2} {amp_fs/2} {fin} {t_release} 0 {phase_deg})
-vinn inn_s 0 dc {vin_cm-vin_fs/2} sin({vin_cm-vin_fs/2} {-amp_fs/2} {fin} {t_release} 0 {phase_deg})
+* differential input through 50 ohm, the sine starting at the analog release
+vinp inp_s 0 dc {vin_cm+vin_fs/2} sin({vin_cm+vin_fs/2} {amp_fs/2} {fin} {t_analog_release} 0 {phase_deg})
+vinn inn_s 0 dc {vin_cm-vin_fs/2} sin({vin_cm-vin_fs/2} {-amp_fs/2} {fin} {t_analog_release} 0 {phase_deg})
 rinp inp_s inp 50
 rinn inn_s inn 50
 
 .include dut.spice
-.include reset_state.spice
+.include reset_state_ovl.spice
 
 * itl1 lets source stepping finish at slow_cold; rshunt puts 1 Gohm from every node to ground, 0.6 nA at
 * the common mode, so that no node is held by leakage alone on a clock edge

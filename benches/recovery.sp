@@ -47,7 +47,7 @@ vt22 trim2_2 0 {vdd*floor(trim2_code/4)}
 .include ../spice/fir_dac.spice
 .include ../spice/comp_dac.spice
 .include ../spice/sibstream_ovl.spice
-.model sibstream_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/recovery/cosim/sibstream_ctrl_cosim.vvp"] delay=100p
+.model sibstream_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sibstream_ctrl_cosim.vvp"] delay=100p
 xdut vdd vss inp inn vrefp vrefn ibias clk rst_n trim1_0 trim1_1 trim1_2 trim2_0 trim2_1 trim2_2 bs ovl sibstream_ovl
 cload bs 0 10f
 covl ovl 0 10f

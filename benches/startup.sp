@@ -1,6 +1,11 @@
 sibstream start-up from a supply ramp
 .param trim_set=0
-.param ts=41.6667n ramp=1u t_release=1.5u record=200
+.param ts=41.6667n ramp=1u t_release=1.5u
+
+* the logic releases the analog reset on the tenth rising edge after rst_n, at 45.5 ts, and the record
+* runs 165 cycles past it; the bits are counted from the first edge of the ramp, so that the settling
+* time is taken from the start of the supply
+.param record=210
 
 * supply, references and bias ramped together from zero
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
@@ -32,17 +37,21 @@ rinp inp_s inp 50
 rinn inn_s inn 50
 
 .include dut.spice
+.model sibstream_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sibstream_ctrl_cosim.vvp"] delay=100p
 .option rshunt=1e9
 .param vin_fs=0.4
-.tran 2n {(record+1)*ts}
+.tran 2n {(record+0.5)*ts}
 .meas tran vin_used param='vin_fs'
 .meas tran vdd_used param='vdd'
 .meas tran first_edge param='0.5*ts+50p'
 .meas tran period param='ts'
 .meas tran record_used param='record'
 .control
-save v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+* xtrtol keeps the truncation tolerance that ngspice lowers to 1 for a deck with an XSPICE device
+set xtrtol=7
+save v(bs) v(xdut.xmodulator.x1p) v(xdut.xmodulator.x1n) v(xdut.xmodulator.x2p) v(xdut.xmodulator.x2n) v(ovl)
 run
-wrdata startup.txt v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+rusage all
+wrdata startup.txt v(bs) v(xdut.xmodulator.x1p) v(xdut.xmodulator.x1n) v(xdut.xmodulator.x2p) v(xdut.xmodulator.x2n) v(ovl)
 .endc
 .end

@@ -105,8 +105,11 @@ def test_missing_files_fail(tmp_path):
     assert bitstream.main(["bitstream.py", "nonsense", str(tmp_path)]) == 2
 
 
-def dctransfer_record(folder, bits, vin_fs, offset_pct, taps=None):
-    """A dc transfer record whose first integrator integrates vin_fs plus offset_pct against the feedback."""
+def dctransfer_record(folder, bits, vin_fs, offset_pct, taps=None, ovl=None, release=EDGE / 2):
+    """A dc transfer record whose first integrator integrates vin_fs plus offset_pct against the feedback.
+
+    The analog reset falls at release and ovl is low unless given.
+    """
     edges = EDGE + PERIOD * np.arange(len(bits) + 1) / 2
     time = np.union1d(np.arange(0, EDGE + PERIOD * (len(bits) + 1), 1e-9), EDGE + PERIOD * np.arange(2 * len(bits) + 2) / 2)
     time = time[time <= edges[-1] + PERIOD * len(bits) / 2]
@@ -114,8 +117,11 @@ def dctransfer_record(folder, bits, vin_fs, offset_pct, taps=None):
     x2 = 0.2 * np.cos(time / 1e-7)
     if taps is None:
         taps = [square_record(delayed(bits, shift), time=time) for shift in range(4)]
+    if ovl is None:
+        ovl = np.zeros_like(time)
+    reset = np.where(time < release, 1.2, 0.0)
     waves = [square_record(bits, time=time), (time, 0.6 + x1 / 2), (time, 0.6 - x1 / 2),
-             (time, 0.6 + x2 / 2), (time, 0.6 - x2 / 2), *taps]
+             (time, 0.6 + x2 / 2), (time, 0.6 - x2 / 2), *taps, (time, ovl), (time, reset)]
     write_waves(folder, "dctransfer.txt", waves)
     write_log(folder, {"vin_used": vin_fs, "vdd_used": 1.2, "first_edge": EDGE, "period": PERIOD})
     return time
@@ -133,6 +139,57 @@ def test_dctransfer_of_a_known_record(tmp_path):
     assert figures["offset_corrected_pct"] == pytest.approx(0.37, abs=1e-6)
     assert figures["x2_peak_v"] == pytest.approx(0.2, abs=0.002)
     assert figures["tap_errors"] == 0
+    assert figures["ovl_events"] == 0
+
+
+def test_ovl_rises_are_counted(tmp_path):
+    bits = np.where(np.random.default_rng(8).random(290) < 0.5, 1, -1)
+    time = dctransfer_record(tmp_path, bits, 0.0, 0.0)
+    ovl = np.where((time > 100 * PERIOD) & (time < 101 * PERIOD) | (time > 200 * PERIOD), 1.2, 0.0)
+    dctransfer_record(tmp_path, bits, 0.0, 0.0, ovl=ovl)
+    assert bitstream.dctransfer(tmp_path)["ovl_events"] == 2
+    dctransfer_record(tmp_path, bits, 0.0, 0.0, ovl=np.full_like(time, 1.2))
+    assert bitstream.dctransfer(tmp_path)["ovl_events"] == 1
+    # just below half the supply is still low
+    dctransfer_record(tmp_path, bits, 0.0, 0.0, ovl=np.full_like(time, 0.59))
+    assert bitstream.dctransfer(tmp_path)["ovl_events"] == 0
+
+
+@pytest.mark.parametrize("release", [EDGE + 0.1 * PERIOD, -1.0, 1.0])
+def test_a_release_away_from_the_first_edge_fails(tmp_path, release):
+    bits = np.where(np.random.default_rng(9).random(290) < 0.5, 1, -1)
+    dctransfer_record(tmp_path, bits, 0.0, 0.0, release=release)
+    with pytest.raises(bitstream.MeasurementError):
+        bitstream.dctransfer(tmp_path)
+
+
+def test_release_in_the_period_before_the_first_edge():
+    time = np.linspace(0, 20 * PERIOD, 20001)
+    edge = 10.5 * PERIOD
+    for release, good in ((10.2 * PERIOD, True), (9.4 * PERIOD, False), (10.6 * PERIOD, False)):
+        reset = np.where(time < release, 1.2, 0.0)
+        if good:
+            assert bitstream.check_release(time, reset, edge, PERIOD, 0.6) == pytest.approx(release, abs=PERIOD / 1000)
+        else:
+            with pytest.raises(bitstream.MeasurementError):
+                bitstream.check_release(time, reset, edge, PERIOD, 0.6)
+    # a reset that comes back is no release
+    reset = np.where((time < 10.2 * PERIOD) | (time > 15 * PERIOD), 1.2, 0.0)
+    with pytest.raises(bitstream.MeasurementError):
+        bitstream.check_release(time, reset, edge, PERIOD, 0.6)
+
+
+def test_a_record_without_ovl_fails(tmp_path):
+    bits = np.where(np.random.default_rng(10).random(290) < 0.5, 1, -1)
+    dctransfer_record(tmp_path, bits, 0.0, 0.0)
+    data = np.loadtxt(tmp_path / "dctransfer.txt")
+    np.savetxt(tmp_path / "dctransfer.txt", data[:, :-4])
+    with pytest.raises(bitstream.MeasurementError):
+        bitstream.dctransfer(tmp_path)
+    data[5, -3] = np.nan
+    np.savetxt(tmp_path / "dctransfer.txt", data)
+    with pytest.raises(bitstream.MeasurementError):
+        bitstream.dctransfer(tmp_path)
 
 
 @pytest.mark.parametrize("offset_pct", [-0.8, 0.0, 1.5])
@@ -211,16 +268,30 @@ def test_startup_takes_the_later_common_mode(tmp_path, late):
     for name in ("x1", "x2"):
         common = np.where(time < settle[name], 0.0, 0.6)
         states += [(time, common + 0.05), (time, common - 0.05)]
-    write_waves(tmp_path, "startup.txt", [(time, bs_level), *states])
+    ovl = np.where(time > 3e-6, 1.2, 0.0)
+    write_waves(tmp_path, "startup.txt", [(time, bs_level), *states, (time, ovl)])
     write_log(tmp_path, {"vin_used": 1.0, "vdd_used": 1.2, "first_edge": EDGE, "period": PERIOD, "record_used": 140})
-    assert bitstream.startup(tmp_path)["settle_us"] == pytest.approx(2.0, abs=0.01)
+    figures = bitstream.startup(tmp_path)
+    assert figures["settle_us"] == pytest.approx(2.0, abs=0.01)
+    assert figures["ovl_events"] == 1
+
+
+def test_startup_without_ovl_fails(tmp_path):
+    time = np.arange(0, 6e-6, 1e-9)
+    bs_time, bs_level = square_record(np.ones(140))
+    steady = np.full_like(time, 0.6)
+    write_waves(tmp_path, "startup.txt", [(time, np.interp(time, bs_time, bs_level))] + [(time, steady)] * 4)
+    write_log(tmp_path, {"vin_used": 1.0, "vdd_used": 1.2, "first_edge": EDGE, "period": PERIOD, "record_used": 140})
+    with pytest.raises(bitstream.MeasurementError):
+        bitstream.startup(tmp_path)
 
 
 def test_startup_that_never_settles_fails(tmp_path):
     time = np.arange(0, 6e-6, 1e-9)
     bs_time, bs_level = square_record(np.ones(140))
     drifting = 0.6 + time * 1e5
-    waves = [(time, np.interp(time, bs_time, bs_level)), (time, drifting), (time, drifting), (time, drifting), (time, drifting)]
+    waves = [(time, np.interp(time, bs_time, bs_level)), (time, drifting), (time, drifting), (time, drifting), (time, drifting),
+             (time, np.zeros_like(time))]
     write_waves(tmp_path, "startup.txt", waves)
     write_log(tmp_path, {"vin_used": 1.0, "vdd_used": 1.2, "first_edge": EDGE, "period": PERIOD, "record_used": 140})
     with pytest.raises(bitstream.MeasurementError):

@@ -21,25 +21,30 @@ SETTLE = 32
 WINDOW = 256
 
 
-def circuit_deck(header, netlist, vin_fs=INPUT_FS):
-    """The dc transfer deck of the whole circuit through the run's models and cells."""
+COSIM_IMAGE = ROOT / "build" / "cosim" / "sibstream_ctrl_cosim.vvp"
+WAVES = " ".join(f"v(xdut.xmodulator.{name})" for name in ("x1p", "x1n", "x2p", "x2n", "d0", "d1", "d2", "d3"))
+
+
+def circuit_deck(header, netlist, vin_fs=INPUT_FS, image=COSIM_IMAGE):
+    """The dc transfer deck of the whole circuit and its control logic through the run's models and cells."""
     lines = [
         "sibstream agreement run, 32 cycles after reset then 256",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{ROOT}/benches/fixture.spice"',
+        f'.model sibstream_ctrl_logic d_cosim simulation="ivlng" sim_args=["{image}"] delay=100p',
         f".param vin_fs={vin_fs}",
-        ".tran 2n {t_release+290*ts}",
+        ".tran 2n {t_analog_release+290*ts}",
         ".meas tran vin_used param='vin_fs'",
         ".meas tran vdd_used param='vdd'",
-        ".meas tran first_edge param='4.5*ts+50p'",
+        ".meas tran first_edge param='t_analog_release+ts+50p'",
         ".meas tran period param='ts'",
         ".control",
-        "save v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3)",
+        "set xtrtol=7",
+        f"save v(bs) {WAVES} v(ovl) v(xdut.xmodulator.rst)",
         "run",
         "rusage all",
-        "wrdata dctransfer.txt v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)"
-        " v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3)",
+        f"wrdata dctransfer.txt v(bs) {WAVES} v(ovl) v(xdut.xmodulator.rst)",
         ".endc",
         ".end",
     ]
@@ -49,8 +54,10 @@ def circuit_deck(header, netlist, vin_fs=INPUT_FS):
 def run_circuit(folder, header, netlist, vin_fs=INPUT_FS):
     """Transistor run into folder; its log is run.log, as bitstream.dctransfer expects."""
     folder = Path(folder)
+    if not COSIM_IMAGE.is_file():
+        raise MeasurementError(f"{COSIM_IMAGE} is missing (make netlist builds it)")
     deck = folder / "circuit.sp"
-    deck.write_text(circuit_deck(header, netlist, vin_fs))
+    deck.write_text(circuit_deck(header, netlist, vin_fs, COSIM_IMAGE))
     environment = dict(os.environ, PDK="ihp-sg13g2")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment)
     log = done.stdout + done.stderr

@@ -108,11 +108,31 @@ def tap_errors(taps):
     return errors
 
 
+def rises(time, value, threshold):
+    """Rising crossings of threshold, a record that starts above it counting as one."""
+    above = value > threshold
+    return int(above[0]) + int(np.count_nonzero(above[1:] & ~above[:-1]))
+
+
+def check_release(time, reset, first_edge, period, threshold):
+    """The analog reset must fall once, in the clock period before the first counted edge, and stay low."""
+    above = reset > threshold
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if not above[0] or falls.size != 1 or rises(time, reset, threshold) != 1:
+        raise MeasurementError("the analog reset is not released exactly once")
+    release = time[falls[0] + 1]
+    if not first_edge - period < release < first_edge:
+        raise MeasurementError(f"the analog reset falls at {release:.4g} s, not in the period before "
+                               f"the first counted edge at {first_edge:.4g} s")
+    return release
+
+
 def dctransfer(folder):
-    names = ["bs", "x1p", "x1n", "x2p", "x2n", "d0", "d1", "d2", "d3"]
+    names = ["bs", "x1p", "x1n", "x2p", "x2n", "d0", "d1", "d2", "d3", "ovl", "rst"]
     waves = read_columns(Path(folder) / "dctransfer.txt", names)
     given = read_parameters(Path(folder) / "run.log", ["vin_used", "vdd_used", "first_edge", "period"])
     threshold = given["vdd_used"] / 2
+    check_release(*waves["rst"], given["first_edge"], given["period"], threshold)
     settle = 32
     start = given["first_edge"] + settle * given["period"]
     window = 256
@@ -131,7 +151,7 @@ def dctransfer(folder):
     errors = 0
     for phase in (0.25, 0.75):
         taps = [sample_bits(*waves[name], given["first_edge"], given["period"], settle + window, threshold, phase)
-                for name in names[5:]]
+                for name in ("d0", "d1", "d2", "d3")]
         errors += tap_errors(taps)
 
     time = waves["x1p"][0]
@@ -139,7 +159,8 @@ def dctransfer(folder):
     x1 = np.abs(waves["x1p"][1] - waves["x1n"][1])[after]
     x2 = np.abs(waves["x2p"][1] - waves["x2n"][1])[after]
     return {"error_pct": error, "offset_pct": signed, "offset_corrected_pct": (corrected - given["vin_used"]) * 100,
-            "x1_peak_v": float(x1.max()), "x2_peak_v": float(x2.max()), "tap_errors": errors}
+            "x1_peak_v": float(x1.max()), "x2_peak_v": float(x2.max()), "tap_errors": errors,
+            "ovl_events": rises(*waves["ovl"], threshold)}
 
 
 def modulator(folder):
@@ -161,7 +182,7 @@ def last_outside(time, value, target, tolerance):
 
 
 def startup(folder, common_mode_tolerance=0.02, tracking_tolerance=0.05, window=64):
-    names = ["bs", "x1p", "x1n", "x2p", "x2n"]
+    names = ["bs", "x1p", "x1n", "x2p", "x2n", "ovl"]
     waves = read_columns(Path(folder) / "startup.txt", names)
     given = read_parameters(Path(folder) / "run.log", ["vin_used", "vdd_used", "first_edge", "period", "record_used"])
     settled = []
@@ -177,7 +198,7 @@ def startup(folder, common_mode_tolerance=0.02, tracking_tolerance=0.05, window=
     means = np.convolve(bits, np.ones(window) / window, mode="valid")
     starts = given["first_edge"] + given["period"] * np.arange(means.size)
     settled.append(last_outside(starts, means, given["vin_used"], tracking_tolerance))
-    return {"settle_us": max(settled) * 1e6}
+    return {"settle_us": max(settled) * 1e6, "ovl_events": rises(*waves["ovl"], given["vdd_used"] / 2)}
 
 
 def main(argv):
