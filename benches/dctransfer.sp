@@ -5,7 +5,7 @@ sibstream dc transfer, 32 cycles after reset then 256
 .tran 2n {t_analog_release+290*ts}
 .meas tran vin_used param='vin_fs'
 .meas tran vdd_used param='vdd'
-.meas tran first_edge param='t_analog_release+ts+50p'
+.meas tran first_edge param='t_analog_release+ts/2+50p'
 .meas tran period param='ts'
 .control
 * ngspice lowers trtol from 7 to 1 whenever a deck holds an XSPICE device, which costs 70% more time

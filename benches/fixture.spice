@@ -4,9 +4,9 @@
 .param t_release={4*ts+3n} vin_cm=0.6
 
 * rst_n rises in the low phase before the rising edge at 4.5 ts. The logic synchronises it over two edges
-* and holds the analog reset for eight more, so it is released on the edge at 13.5 ts and the first
-* decision of the record falls on the edge at 14.5 ts
-.param t_analog_release={13.5*ts}
+* and releases int_rst eight edges later, at 13.5 ts, and the top's reset latch passes the release on the
+* falling edge at 14 ts, so the first decision of the record falls on the rising edge at 14.5 ts
+.param t_analog_release={14*ts}
 
 * supply, references with their decoupling, and bias
 vsupply vdd 0 {vdd}

@@ -6,7 +6,7 @@ sibstream sine at -6 dBFS, 2048 cycles
 .param amp_fs=0.5 fin={signal_bin/(record*ts)}
 .tran 2n {t_analog_release+(64+record+1)*ts}
 .meas tran vdd_used param='vdd'
-.meas tran first_edge param='t_analog_release+(1+64)*ts+50p'
+.meas tran first_edge param='t_analog_release+(0.5+64)*ts+50p'
 .meas tran period param='ts'
 .meas tran record_used param='record'
 .meas tran signal_bin_used param='signal_bin'

@@ -1,5 +1,5 @@
 * reset state of sibstream_ovl, the operating point's first guess: the nodesets of reset_state.spice
-* one level down, in xdut.xmodulator, and the logic's output buffers
+* one level down, in xdut.xmodulator, and the cells at the logic's outputs
 * from zero, Newton lands where gmin and source stepping fail on the bias loops of both OTAs,
 * and the slaves of the tap flip-flops hold either state; these values only start the solver
 
@@ -24,4 +24,4 @@
 .nodeset v(xdut.xmodulator.xfir.xff3.s1)={vdd} v(xdut.xmodulator.xfir.xff3.s2)=0 v(xdut.xmodulator.xfir.xff3.s3)={vdd}
 
 * the logic holds the modulator in reset through the operating point
-.nodeset v(xdut.int_rst_n)=0 v(xdut.xresetbuf.net1)={vdd} v(xdut.xovlbuf.net1)={vdd} v(ovl)=0
+.nodeset v(xdut.int_rst_n)=0 v(xdut.xresetlatch.qint_b)={vdd} v(xdut.xovlbuf.net1)={vdd} v(ovl)=0

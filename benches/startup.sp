@@ -2,9 +2,9 @@ sibstream start-up from a supply ramp
 .param trim_set=0
 .param ts=41.6667n ramp=1u t_release=1.5u
 
-* the logic releases the analog reset on the tenth rising edge after rst_n, at 45.5 ts, and the record
-* runs 165 cycles past it; the bits are counted from the first edge of the ramp, so that the settling
-* time is taken from the start of the supply
+* the logic releases int_rst on the tenth rising edge after rst_n, at 45.5 ts, the reset latch passes it
+* at 46 ts, and the record runs 165 cycles past that. The bits are counted from the first edge of the
+* ramp, so that the settling time is taken from the start of the supply
 .param record=210
 
 * supply, references and bias ramped together from zero
@@ -40,7 +40,7 @@ rinn inn_s inn 50
 .model sibstream_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sibstream_ctrl_cosim.vvp"] delay=100p
 .option rshunt=1e9
 .param vin_fs=0.4
-.tran 2n {(record+0.5)*ts}
+.tran 2n {(record+1)*ts}
 .meas tran vin_used param='vin_fs'
 .meas tran vdd_used param='vdd'
 .meas tran first_edge param='0.5*ts+50p'

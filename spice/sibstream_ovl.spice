@@ -15,8 +15,11 @@ alevels [int_rst_n_bit ovl_bit] [int_rst_n_level ovl_level] logic_outputs
 .model logic_inputs adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model logic_outputs dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
-* kit buffers at the logic's outputs, so that no bridge drives the modulator or the port
-xresetbuf int_rst_n int_rst_n_level vdd vss sg13g2_buf_1
+* kit cells at the logic's outputs, so that no bridge drives the modulator or the port
+* the logic moves int_rst on a rising edge, while the comparator evaluates; released there, the comparator
+* decides at once from the reset state and tap 0 pulses with that decision. The latch is transparent while
+* the clock is low, so the release waits for the falling edge; its reset input passes an assertion at once
+xresetlatch int_rst_n int_rst_n_level clk int_rst_n_level vdd vss sg13g2_dllrq_1
 xovlbuf ovl ovl_level vdd vss sg13g2_buf_1
 
 .ends

@@ -163,10 +163,10 @@ def test_a_release_away_from_the_first_edge_fails(tmp_path, release):
         bitstream.dctransfer(tmp_path)
 
 
-def test_release_in_the_period_before_the_first_edge():
+def test_release_in_the_low_phase_before_the_first_edge():
     time = np.linspace(0, 20 * PERIOD, 20001)
     edge = 10.5 * PERIOD
-    for release, good in ((10.2 * PERIOD, True), (9.4 * PERIOD, False), (10.6 * PERIOD, False)):
+    for release, good in ((10.2 * PERIOD, True), (9.9 * PERIOD, False), (9.4 * PERIOD, False), (10.6 * PERIOD, False)):
         reset = np.where(time < release, 1.2, 0.0)
         if good:
             assert bitstream.check_release(time, reset, edge, PERIOD, 0.6) == pytest.approx(release, abs=PERIOD / 1000)

@@ -37,7 +37,7 @@ def circuit_deck(header, netlist, vin_fs=INPUT_FS, image=COSIM_IMAGE):
         ".tran 2n {t_analog_release+290*ts}",
         ".meas tran vin_used param='vin_fs'",
         ".meas tran vdd_used param='vdd'",
-        ".meas tran first_edge param='t_analog_release+ts+50p'",
+        ".meas tran first_edge param='t_analog_release+ts/2+50p'",
         ".meas tran period param='ts'",
         ".control",
         "set xtrtol=7",
@@ -62,7 +62,9 @@ def run_circuit(folder, header, netlist, vin_fs=INPUT_FS):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error\b|timestep too small|simulation\(s\) aborted", log):
+    # ngspice runs on without the logic when vvp cannot load the image, and says so only in these lines
+    if done.returncode != 0 or re.search(r"(?mi)^\s*error\b|timestep too small|simulation\(s\) aborted"
+                                         r"|unable to open input file|mismatched xspice/co-simulator", log):
         raise MeasurementError(f"the transistor run in {folder} failed")
     return bitstream.dctransfer(folder)
 

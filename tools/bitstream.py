@@ -115,14 +115,17 @@ def rises(time, value, threshold):
 
 
 def check_release(time, reset, first_edge, period, threshold):
-    """The analog reset must fall once, in the clock period before the first counted edge, and stay low."""
+    """The analog reset must fall once, in the low phase before the first counted edge, and stay low.
+
+    Released in the high phase, the comparator would decide at once from the reset state.
+    """
     above = reset > threshold
     falls = np.nonzero(above[:-1] & ~above[1:])[0]
     if not above[0] or falls.size != 1 or rises(time, reset, threshold) != 1:
         raise MeasurementError("the analog reset is not released exactly once")
     release = time[falls[0] + 1]
-    if not first_edge - period < release < first_edge:
-        raise MeasurementError(f"the analog reset falls at {release:.4g} s, not in the period before "
+    if not first_edge - period / 2 < release < first_edge:
+        raise MeasurementError(f"the analog reset falls at {release:.4g} s, not in the low phase before "
                                f"the first counted edge at {first_edge:.4g} s")
     return release
 
