@@ -6,11 +6,14 @@ sibstream supply current while converting
 .tran 2n {t_analog_release+81*ts}
 .meas tran idd_avg avg i(vsupply) from={t_analog_release+16*ts} to={t_analog_release+80*ts}
 .meas tran idd_ma param='-idd_avg*1000'
+.meas tran ovl_peak_v max v(ovl)
 .control
 * xtrtol keeps the truncation tolerance that ngspice lowers to 1 for a deck with an XSPICE device
 set xtrtol=7
-save i(vsupply)
+save i(vsupply) v(ovl)
 run
 rusage all
+* batch mode repeats a run whose .meas reads a vector, and the second start of the logic's image fails
+quit
 .endc
 .end

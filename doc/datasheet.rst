@@ -52,7 +52,7 @@ Ports
    * - rst_n
      - input
      - CMOS, active low, asynchronous
-     - reset; the integrators and taps are released 8 clock cycles after its synchronised rise
+     - reset; the integrators and taps are released on the falling clock edge after the 8th rising edge that follows its synchronised rise
    * - trim1_0..2, trim2_0..2
      - input
      - static CMOS
@@ -66,7 +66,7 @@ Ports
      - CMOS
      - overload seen since the last reset, sticky until rst_n falls
 
-The ovl output and the synchronised reset come from ``sibstream_ctrl``. The top cell ``sibstream_ovl`` in ``spice/sibstream_ovl.spice`` carries them, with the logic through d_cosim as its synthesised gate netlist and a kit buffer at transistor level driving the analog reset; the whole-circuit benches of CI still run the top cell ``sibstream``, in which rst_n drives the analog reset directly and must be held low for at least 3 clock cycles with the clock running.
+The ovl output and the synchronised reset come from ``sibstream_ctrl``. The top cell ``sibstream_ovl`` in ``spice/sibstream_ovl.spice`` carries them, and every whole-circuit bench runs it, with the logic through d_cosim as its synthesised gate netlist. The logic moves int_rst on a rising clock edge, while the comparator evaluates. A kit latch at transistor level (sg13g2_dllrq_1), transparent while the clock is low, passes the release to the analog reset on the following falling edge, so the comparator makes its first decision on the next rising edge. Its reset input passes an assertion at once. A kit buffer (sg13g2_buf_1) drives ovl. The analog reset is therefore released 9.5 clock periods after the first rising edge that sees rst_n high.
 
 Operating conditions
 --------------------
@@ -229,7 +229,7 @@ Each integrator's capacitor is C0 (0.80 + 0.065 code) for code 0 to 7, an RC spr
 Reset and overload
 ------------------
 
-While int_rst is asserted the integrator capacitors are shorted, every DAC pair is shorted and the tap flip-flops empty, so the loop starts from zero state. After release the taps hold bit 0, which the DAC drives as -1 feedback until real decisions shift in. sibstream_ctrl asserts int_rst as soon as rst_n falls and releases it 8 clock cycles after the two-flop synchronised rise. It counts equal consecutive bits after release. A run of more than 22 equal bits sets ovl, which stays high until rst_n falls, and asserts int_rst for 16 cycles, which covers the common-mode excursion of about 400 ns of an integrator reset from deep saturation. The loop then restarts as after a reset.
+While int_rst is asserted the integrator capacitors are shorted, every DAC pair is shorted and the tap flip-flops empty, so the loop starts from zero state. After release the taps hold bit 0, which the DAC drives as -1 feedback until real decisions shift in. sibstream_ctrl asserts int_rst as soon as rst_n falls and releases it 8 clock cycles after the two-flop synchronised rise, and the top's reset latch passes the release to the loop on the falling clock edge after. It counts equal consecutive bits after release. A run of more than 22 equal bits sets ovl, which stays high until rst_n falls, and asserts int_rst for 16 cycles, which covers the common-mode excursion of about 400 ns of an integrator reset from deep saturation. The loop then restarts as after a reset.
 
 The limit of 22 lies above the longest run that the model makes after a release and in steady state at plus and minus 0.8 FS over trimmed RC from 0.936 to 1.064 (at most 21, at +0.8 FS and RC 0.936, 20 ps of jitter, three seeds, ideal loop parameters), and four bits above the longest run of the transistor dc transfer runs (18). The model's DC sweep from -1 to 1 FS in 0.01 FS steps with the corner parameters of the rehearsal of commit be550ff (make model-records, 4096 cycles a point at 20 ps) reaches a run over the limit from 0.84 to 0.85 FS and from -0.89 to -0.91 FS, and its bitstream mean rises monotonically up to there at every corner, within 1.0% FS of the input from -0.8 to 0.8 FS. Some records at 0.9 FS and at a -1 dBFS sine do not trip.
 
@@ -279,4 +279,4 @@ Control logic
 Open items
 ----------
 
-Every item that is not met or not built is listed in ``signoff/pending`` and printed by CI. At this release they are: the RTZ pulse at slow_cold (row rtz_pulse); the control logic in the whole-circuit decks of CI, so that the macro's SPICE top carries ovl; the short whole-circuit runs without the node shunts; a rerun of the four transistor records at tt on the present loop; the simulation cost per cycle and the CI time on two cores; OTA1's gain and the integrators' linear range at the crossings of 1.08 V and 125 C; and the rerun of the stress case that once stopped.
+Every item that is not met or not built is listed in ``signoff/pending`` and printed by CI. At this release they are: the RTZ pulse at slow_cold (row rtz_pulse); the short whole-circuit runs without the node shunts; a rerun of the four transistor records at tt on the present loop; the simulation cost per cycle and the CI time on two cores; OTA1's gain and the integrators' linear range at the crossings of 1.08 V and 125 C; and the rerun of the stress case that once stopped.

@@ -164,5 +164,14 @@ Reset from d_cosim released at the operating point
 XSPICE devices lower the truncation tolerance
    Symptom: with the logic in the loop the recovery deck took 86% more iterations and twice the time points a cycle. A reset-only deck took 12,173 iterations and 3,756 time points with any XSPICE device in it, even a lone digital pull-down, against 7,517 and 2,182 without. Cause: ngspice lowers trtol from 7 to 1 whenever the circuit holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"). Fix: set xtrtol=7 in the deck's control section, the tolerance of the other whole-circuit benches. The reset-only deck then took 7,494 iterations, and the logic adds 2.8% of iterations and 8 MOS devices.
 
+Comparator decides at a release in the high phase
+   Symptom: with the logic through d_cosim in the dc transfer decks and a kit buffer driving the analog reset, x2 peaked at 0.63 V at tt and 0.88 V at slow_cold at +0.8 FS, past the 0.8 V of row x2_peak, against 0.41 V at tt with rst_n driving the reset directly. The peak came 8 cycles after release. Cause: the logic moves int_rst on a rising edge, so the reset fell 0.5 ns into the high phase while the comparator was evaluating. The comparator decided at once from the reset state, tap 0 drove that decision in the following low phase, its compensation pulse took x2 below zero at the first counted edge, and the wrong first decision then passed through all four taps. Fix: a kit latch (sg13g2_dllrq_1), transparent while the clock is low, passes the release on the falling edge, and its reset input passes an assertion at once. The dc transfer measurement now fails a run whose reset does not fall in the low phase before its first counted edge. Status: x2 peaks at 0.50 V at tt and 0.67 V at slow_cold at +0.8 FS (schematic leaves with the extracted OTA1 and DAC core). These stay above the runs without the logic, because the release now comes 0.4 ns after the falling edge instead of 3 ns, and the taps drive -1 for those 2.6 ns longer.
+
+A missing logic image runs without the logic
+   Symptom: ngspice given a d_cosim model whose image did not exist printed "Unable to open input file", warned of mismatched input and output counts and ran to the end with exit code 0, the logic's outputs held at 0. Cause: d_cosim reports a failed load of the co-simulator only as warnings. Fix: signoff refuses a deck whose sim_args names a missing file, the agreement bench checks for the image and fails on those lines, and the dc transfer measurement fails a run in which the analog reset is never released.
+
+Supply deck ran twice with the logic
+   Symptom: the supply run with the logic failed, its log showing a second transient after the first, "This VVP simulation has already run and can not be reused" and mismatched co-simulator counts. Cause: in batch mode ngspice repeats the analysis after a control section that runs it when the deck holds a .meas that reads a vector (idd_avg), which a small deck without XSPICE devices repeated the same way, and an Icarus image cannot start twice in one ngspice process. Fix: the supply deck's control section ends with quit. The other whole-circuit decks measure parameters alone and run once.
+
 Overload reset settles slowest at fast_hot
    Symptom: in the recovery runs (1.0 FS until ovl, then 0.5 FS, schematic leaves with the extracted OTA1 and DAC core) the second integrator's common mode swung by 286 mV at fast_hot during the 16-cycle overload reset and needed 11 of the 16 cycles to come within 1 mV, against 3 at slow_cold and 8 at tt. Cause: not traced. The plan had placed the slowest settling at the slowest corner. Status: the 16 cycles of the overload hold cover it at every corner, with the common modes within 0.2 mV (cm2) and 1.1 mV (cm1) of their reset value at release.
