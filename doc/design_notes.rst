@@ -170,6 +170,9 @@ Comparator decides at a release in the high phase
 A missing logic image runs without the logic
    Symptom: ngspice given a d_cosim model whose image did not exist printed "Unable to open input file", warned of mismatched input and output counts and ran to the end with exit code 0, the logic's outputs held at 0. Cause: d_cosim reports a failed load of the co-simulator only as warnings. Fix: signoff refuses a deck whose sim_args names a missing file, the agreement bench checks for the image and fails on those lines, and the dc transfer measurement fails a run in which the analog reset is never released.
 
+Reset latch costs 9% more time a cycle
+   Symptom: the start-up run with the logic took 1.92 s a cycle against 1.74 s for the deck without it, run side by side at tt, with 464 against 465 Newton iterations and 126 against 128 time points a cycle. Cause: the kit latch (20 MOS devices) and the ovl buffer (4) add 9% to the 257 MOS devices of the modulator, and the device evaluation dominates the time of an iteration. A 44-cycle test with the latch as an XSPICE d_dlatch before the bridge and sg13g2_buf_1 driving the reset ran 7% faster than the kit latch beside it. Status: open. The kit latch is kept, because the macro needs the cell and an XSPICE latch would leave it out of both the synthesised netlist and the transistor decks; moving the falling-edge release into sibstream_ctrl would put it into the flow and the d_cosim image at no transistor cost.
+
 Supply deck ran twice with the logic
    Symptom: the supply run with the logic failed, its log showing a second transient after the first, "This VVP simulation has already run and can not be reused" and mismatched co-simulator counts. Cause: in batch mode ngspice repeats the analysis after a control section that runs it when the deck holds a .meas that reads a vector (idd_avg), which a small deck without XSPICE devices repeated the same way, and an Icarus image cannot start twice in one ngspice process. Fix: the supply deck's control section ends with quit. The other whole-circuit decks measure parameters alone and run once.
 

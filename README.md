@@ -95,7 +95,7 @@ The flow needs ngspice, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilo
 
 ## Simulation cost
 
-The cost of a whole-circuit run is counted as MOS devices times Newton iterations a clock cycle, which does not depend on the machine; the plan's budget is 60,000. The modulator has 257 MOS devices, 74 rppd units in the DAC core and 2 fF to 2 pF of extracted wiring in the drawn cells, and the top cell adds the logic's d_cosim device and 24 MOS devices in the kit cells at its outputs. The benches integrate with gear at reltol 1e-3 and a 2 ns step ceiling. Every deck with the logic sets xtrtol to 7, because ngspice lowers trtol to 1 for a circuit that holds an XSPICE device. A dc transfer run at tt and 0.8 FS then takes 418 Newton iterations and 1.38 s a cycle, against 417 and 1.37 s with rst_n driving the reset directly (signoff sim outside CI, schematic leaves with the extracted OTA1 and DAC core), and the decks run 10 more cycles in reset. In the rehearsal of commit be550ff the 294-cycle dc transfer runs took 417 to 515 Newton iterations a cycle at tt (107,000 to 132,000 device iterations), 454 to 577 at slow_cold (117,000 to 148,000) and 397 to 487 at fast_hot (102,000 to 125,000), about twice the budget. A profile of the time steps places the cost on the clock edges and on tap 0's data edge (design notes).
+The cost of a whole-circuit run is counted as MOS devices times Newton iterations a clock cycle, which does not depend on the machine; the plan's budget is 60,000. The modulator has 257 MOS devices, 74 rppd units in the DAC core and 2 fF to 2 pF of extracted wiring in the drawn cells, and the top cell adds the logic's d_cosim device and 24 MOS devices in the kit cells at its outputs. The benches integrate with gear at reltol 1e-3 and a 2 ns step ceiling. Every deck with the logic sets xtrtol to 7, because ngspice lowers trtol to 1 for a circuit that holds an XSPICE device. The logic leaves the Newton iterations a cycle unchanged (418 against 417 in a dc transfer run at tt and 0.8 FS, 464 against 465 in the start-up run at tt, signoff sim outside CI, schematic leaves with the extracted OTA1 and DAC core), but the 24 MOS devices make each iteration about 9% dearer. Run side by side on the same machine, the start-up run took 1.92 s a cycle against 1.74 s without the logic. The decks also run 10 more cycles in reset. In the rehearsal of commit be550ff the 294-cycle dc transfer runs took 417 to 515 Newton iterations a cycle at tt (107,000 to 132,000 device iterations), 454 to 577 at slow_cold (117,000 to 148,000) and 397 to 487 at fast_hot (102,000 to 125,000), about twice the budget. A profile of the time steps places the cost on the clock edges and on tap 0's data edge (design notes).
 
 A clean-clone `.ci/run` of commit 057eef6 took 77 minutes on 8 cores and 122 minutes pinned to two cores. The present tree adds the model bench (about 3 minutes a corner), the agreement bench (one 304-cycle transistor run a corner with the model's block simulations), the logic bench, the flow and two faults. Sign-off starts the 2,113-cycle modulator run after the 31 dc transfer runs, so on 8 cores it is the tail. The rehearsal of commit be550ff on a clean clone (8 cores, with other simulations beside it) reached the modulator run after 69 minutes, which then needs close to an hour of its own, so the rehearsal had not finished when this was written; a run on a quiet 8-core machine is expected near 100 minutes. No two-core rehearsal of the present tree was made, and at this cost one would not finish within 100 minutes. Both the 30-minute aim and the two-core limit are open items.
 
