@@ -161,10 +161,22 @@ Four transistor records at tt against the model
    Symptom: make sndr-tt read 65.41 dB from the summed powers of four 2048-cycle transistor records at -6 dBFS (input phases 0, 90, 180 and 270 degrees; 64.81, 66.02, 65.27 and 65.65 dB), and the model 63.71 dB for the same four records without noise or jitter, 1.7 dB lower. Cause: the spread of short records. The noiseless model differs from the transistors only in bins 3 to 7 (-80.5 against -85.8 dBFS a bin) and agrees at the band edge (-77.2 dBFS in bins 18 to 21 for both), and any change of a parameter moves its four-record figure by 1 to 2 dB. With its measured noise, 16 seeds of the same four records read 64.94 dB in all, and one set of four records reads 65.08 dB on average with a sigma of 1.10 dB (62.65 to 67.49 dB). Status: the model agrees with the transistors within that spread; the figures are from the modulator runs of make sndr-tt (schematic leaves, extracted OTA1 and DAC core) and the model with the committed tt parameters.
 
 Reset from d_cosim released at the operating point
-   Symptom: in the first bridge test of the logic in the loop, the bridged int_rst sat at 0 V through the operating point and rose 150 ps into the transient, so the operating point was found out of reset. Cause: d_cosim sets every output to 0 at initialisation, and the logic's output at time zero arrives only after the bridge delay. Fix: the logic's reset output leaves the co-simulation inverted (int_rst_n), and the kit's sg13g2_buf_1 at transistor level drives the modulator's rst_n from it, so the operating point is found in reset.
+   Symptom: in the first bridge test of the logic in the loop, the bridged int_rst sat at 0 V through the operating point and rose 150 ps into the transient, so the operating point was found out of reset. Cause: d_cosim sets every output to 0 at initialisation, and the logic's output at time zero arrives only after the bridge delay. Fix: the logic's reset output leaves the co-simulation inverted (int_rst_n), and the kit's sg13g2_buf_1 at transistor level drives the modulator's rst_n from it, so the operating point is found in reset. A kit latch has since taken the buffer's place (next entry).
 
 XSPICE devices lower the truncation tolerance
    Symptom: with the logic in the loop the recovery deck took 86% more iterations and twice the time points a cycle. A reset-only deck took 12,173 iterations and 3,756 time points with any XSPICE device in it, even a lone digital pull-down, against 7,517 and 2,182 without. Cause: ngspice lowers trtol from 7 to 1 whenever the circuit holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"). Fix: set xtrtol=7 in the deck's control section, the tolerance of the other whole-circuit benches. The reset-only deck then took 7,494 iterations, and the logic adds 2.8% of iterations and 8 MOS devices.
+
+Comparator decides at a release in the high phase
+   Symptom: with the logic through d_cosim in the dc transfer decks and a kit buffer driving the analog reset, x2 peaked at 0.63 V at tt and 0.88 V at slow_cold at +0.8 FS, past the 0.8 V of row x2_peak, against 0.41 V at tt with rst_n driving the reset directly. The peak came 8 cycles after release. Cause: the logic moves int_rst on a rising edge, so the reset fell 0.5 ns into the high phase while the comparator was evaluating. The comparator decided at once from the reset state, tap 0 drove that decision in the following low phase, its compensation pulse took x2 below zero at the first counted edge, and the wrong first decision then passed through all four taps. Fix: a kit latch (sg13g2_dllrq_1), transparent while the clock is low, passes the release on the falling edge, and its reset input passes an assertion at once. The dc transfer measurement now fails a run whose reset does not fall in the low phase before its first counted edge. Status: x2 peaks at 0.50 V at tt and 0.67 V at slow_cold at +0.8 FS (schematic leaves with the extracted OTA1 and DAC core). These stay above the runs without the logic, because the release now comes 0.4 ns after the falling edge instead of 3 ns, and the taps drive -1 for those 2.6 ns longer.
+
+A missing logic image runs without the logic
+   Symptom: ngspice given a d_cosim model whose image did not exist printed "Unable to open input file", warned of mismatched input and output counts and ran to the end with exit code 0, the logic's outputs held at 0. Cause: d_cosim reports a failed load of the co-simulator only as warnings. Fix: signoff refuses a deck whose sim_args names a missing file, the agreement bench checks for the image and fails on those lines, and the dc transfer measurement fails a run in which the analog reset is never released.
+
+Reset latch costs 9% more time a cycle
+   Symptom: the start-up run with the logic took 1.92 s a cycle against 1.74 s for the deck without it, run side by side at tt, with 464 against 465 Newton iterations and 126 against 128 time points a cycle. Cause: the kit latch (20 MOS devices) and the ovl buffer (4) add 9% to the 257 MOS devices of the modulator, and the device evaluation dominates the time of an iteration. A 44-cycle test with the latch as an XSPICE d_dlatch before the bridge and sg13g2_buf_1 driving the reset ran 7% faster than the kit latch beside it. Status: open. The kit latch is kept, because the macro needs the cell and an XSPICE latch would leave it out of both the synthesised netlist and the transistor decks; moving the falling-edge release into sibstream_ctrl would put it into the flow and the d_cosim image at no transistor cost.
+
+Supply deck ran twice with the logic
+   Symptom: the supply run with the logic failed, its log showing a second transient after the first, "This VVP simulation has already run and can not be reused" and mismatched co-simulator counts. Cause: in batch mode ngspice repeats the analysis after a control section that runs it when the deck holds a .meas that reads a vector (idd_avg), which a small deck without XSPICE devices repeated the same way, and an Icarus image cannot start twice in one ngspice process. Fix: the supply deck's control section ends with quit. The other whole-circuit decks measure parameters alone and run once.
 
 Overload reset settles slowest at fast_hot
    Symptom: in the recovery runs (1.0 FS until ovl, then 0.5 FS, schematic leaves with the extracted OTA1 and DAC core) the second integrator's common mode swung by 286 mV at fast_hot during the 16-cycle overload reset and needed 11 of the 16 cycles to come within 1 mV, against 3 at slow_cold and 8 at tt. Cause: not traced. The plan had placed the slowest settling at the slowest corner. Status: the 16 cycles of the overload hold cover it at every corner, with the common modes within 0.2 mV (cm2) and 1.1 mV (cm1) of their reset value at release.
