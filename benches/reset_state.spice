@@ -21,5 +21,3 @@
 .nodeset v(xdut.xfir.xff1.s1)={vdd} v(xdut.xfir.xff1.s2)=0 v(xdut.xfir.xff1.s3)={vdd}
 .nodeset v(xdut.xfir.xff2.s1)={vdd} v(xdut.xfir.xff2.s2)=0 v(xdut.xfir.xff2.s3)={vdd}
 .nodeset v(xdut.xfir.xff3.s1)={vdd} v(xdut.xfir.xff3.s2)=0 v(xdut.xfir.xff3.s3)={vdd}
-.nodeset v(xdut.xfir.en)=0 v(xdut.xfir.enb)={vdd} v(xdut.xfir.sh)={vdd} v(xdut.xfir.shb)=0
-.nodeset v(xdut.xfir.xenable.ex)=0 v(xdut.xfir.xenable.enstack)=0 v(xdut.xfir.xenable.nstack)=0 v(xdut.xfir.xenable.pstack)={vdd}

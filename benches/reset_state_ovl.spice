@@ -22,8 +22,6 @@
 .nodeset v(xdut.xmodulator.xfir.xff1.s1)={vdd} v(xdut.xmodulator.xfir.xff1.s2)=0 v(xdut.xmodulator.xfir.xff1.s3)={vdd}
 .nodeset v(xdut.xmodulator.xfir.xff2.s1)={vdd} v(xdut.xmodulator.xfir.xff2.s2)=0 v(xdut.xmodulator.xfir.xff2.s3)={vdd}
 .nodeset v(xdut.xmodulator.xfir.xff3.s1)={vdd} v(xdut.xmodulator.xfir.xff3.s2)=0 v(xdut.xmodulator.xfir.xff3.s3)={vdd}
-.nodeset v(xdut.xmodulator.xfir.en)=0 v(xdut.xmodulator.xfir.enb)={vdd} v(xdut.xmodulator.xfir.sh)={vdd} v(xdut.xmodulator.xfir.shb)=0
-.nodeset v(xdut.xmodulator.xfir.xenable.ex)=0 v(xdut.xmodulator.xfir.xenable.enstack)=0 v(xdut.xmodulator.xfir.xenable.nstack)=0 v(xdut.xmodulator.xfir.xenable.pstack)={vdd}
 
 * the logic holds the modulator in reset through the operating point
 .nodeset v(xdut.int_rst_n)=0 v(xdut.xresetlatch.qint_b)={vdd} v(xdut.xovlbuf.net1)={vdd} v(ovl)=0

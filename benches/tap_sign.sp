@@ -62,11 +62,11 @@ rd3 d3_s d3 1k
 
 * main dac, cross-coupled, into the first integrator
 xcore vss inp inn s1p s1n t0p t0n t1p t1n t2p t2n t3p t3n dac_core
-xenable vdd vss ckb rstb en enb sh shb dac_enable
-xfir0 vdd vss vrefp vrefn d0 en enb sh shb t0n t0p dac_switch
-xfir1 vdd vss vrefp vrefn d1 en enb sh shb t1n t1p dac_switch
-xfir2 vdd vss vrefp vrefn d2 en enb sh shb t2n t2p dac_switch
-xfir3 vdd vss vrefp vrefn d3 en enb sh shb t3n t3p dac_switch
+xenable vdd vss ckb rstb en enb dac_enable
+xfir0 vdd vss vrefp vrefn d0 en enb t0n t0p dac_switch
+xfir1 vdd vss vrefp vrefn d1 en enb t1n t1p dac_switch
+xfir2 vdd vss vrefp vrefn d2 en enb t2n t2p dac_switch
+xfir3 vdd vss vrefp vrefn d3 en enb t3n t3p dac_switch
 xint1 vdd vss ib1 vcm s1p s1n x1p x1n rstb t10 t11 t12 t10b t11b t12b integ1
 xr12p x1p s2p vss rppd w=1u l={r12_l} b=0 m=1
 xr12n x1n s2n vss rppd w=1u l={r12_l} b=0 m=1
@@ -91,7 +91,6 @@ xqload q qbuf vdd vss inv
 .param slow={max(0, (1.2 - vdd)/0.12)}
 .nodeset v(c2n)=0.58 v(c2p)=0.58 v(ck)=0 v(ckb)={vdd} v(clk)=0 v(d0)=0
 .nodeset v(d1)=0 v(d2)=0 v(d3)=0 v(en)=0 v(enb)={vdd} v(ib1)={0.42+0.05*slow}
-.nodeset v(sh)={vdd} v(shb)=0 v(xenable.ex)=0 v(xenable.enstack)=0 v(xenable.nstack)=0 v(xenable.pstack)={vdd}
 .nodeset v(ib1c)={vdd} v(ib2)={0.37+0.05*slow} v(ib2c)={0.37+0.05*slow} v(ibias)={0.36+0.05*slow} v(ibiasc)={0.36+0.05*slow} v(inn)=0.60
 .nodeset v(inp)=0.60 v(q)=0 v(qb)={vdd} v(qbuf)={vdd} v(qc)=0 v(qcb)={vdd}
 .nodeset v(rst)={vdd} v(rst_n)=0 v(rstb)=0 v(s1n)=0.59 v(s1p)=0.59 v(s2n)=0.58

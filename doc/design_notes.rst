@@ -111,12 +111,10 @@ Simulation cost over the budget of 60,000
 
    The settings of attempts 2 and 3 did not hold. In one of four 290-cycle runs at tt the second tap flip-flop lost its bit at a clock edge (its master node fell from 1.19 V to 0 as the clock rose), where the same run with gear at reltol 1e-3 and a 2 ns ceiling kept every tap in order. The benches therefore keep gear at reltol 1e-3 and a 2 ns ceiling, the settings that earlier gave the same bitstream mean as reltol 1e-4, with the 257 devices and 200 ps clock edges of attempt 3. Status: missed after three attempts; the figure of the commit is in the README. A profile of the time steps then showed where the cycle goes. An instrumented copy of ngspice 45, which prints the element whose truncation error sets each step, ran 12 cycles at tt and 0.4 FS (the dc transfer deck of commit 43d29fb). A cycle took about 122 steps: 58 on the rising clock edge, 40 on the falling edge and 24 in between. About 26 of them were rejected for truncation error and none for a failed Newton iteration. On both edges the steps are set first by the clock buffer, the shared enable and the clock wires, 25 ps apart for about 0.5 ns. On the rising edge the output inverter's load then limits them as the comparator decides, about 0.6 ns after the edge, and the switch cell of tap 0 follows, because its data arrives with the decision while its transmission gates are off. That cell alone takes about 30 steps and 9 rejections, a quarter of the cycle, where the cells of taps 1 to 3 switch together with the enable and share its steps. The saving therefore lies in tap 0's late data and the enable path, not in the static devices.
 
-Non-overlapping short
-   Symptom: the model bench read the RTZ pulse 391 ps longer than half a period at slow_cold (CI rehearsal of commit be550ff), 32 ps long at tt and 22 ps short at fast_hot. Cause: the 8 um short, driven by en and enb, had under 0.5 V of gate drive at slow_cold, so the switch nodes drained through the core long after the gates had opened, and a wider short on the same signals overlapped the opening gates (see the stops at vrefp above). Fix: the enable makes the shorts' gates sh and shb itself. Its NAND takes shb as a third input, so the gates close only after both shorts are off, and sh rises only after en has fallen, so a short never conducts while a gate still connects vrefp or vrefn. The shorts are 32 um and the whole circuit has 267 MOS devices. A first cut without the third input read the pulse 137 ps (tt) and 325 ps (slow_cold) long, because the pulse then started one or two gate delays after the phase edge and ended three or four after it. With the third input alone it read 49 ps short at tt, 46 ps long at slow_cold and 70 ps short at fast_hot, and wider shorts moved every corner shorter by about the same amount. The spread was closed with a weak shb pull-up (5 um), which delays the pulse start most where the gates are slow, and the width was centred with 2.7 kohm of rppd between en and the gate that drives sh, which delays the short's closing by about 60 ps at every corner. The model bench's DAC deck now starts from the true reset state (d1 to d3 high, with the flip-flops' inner nodes and the enable's new nodes) and reaches its operating point by plain Newton at every corner.
+Non-overlapping short and a charge tolerance, not merged
+   Symptom: the model bench read the RTZ pulse 391 ps longer than half a period at slow_cold (CI rehearsal of commit be550ff), and a cycle cost 102,000 to 139,000 MOS device iterations. Attempt: the enable makes the shorts' gates itself, so that they never overlap the transmission gates, with a 32 um short (267 devices), and the whole-circuit decks set chgtol to 1e-13. On schematic runs of commit 15d7a24 with the change applied, before the present loop, dac_taps at reltol 1e-4 read -16, 0 and -6 ps against half a period at tt, slow_cold and fast_hot, the dc transfer runs at slow_cold read 0.3125% FS at -0.8 and 0.8 FS, and 294-cycle dc transfer runs took 326 to 364 iterations a cycle (87,100 to 97,300 device iterations). On commit dc12d12 with the change applied, two dc transfer runs at tt (-0.8 and 0.8 FS) met every row by plain Newton, and dac_taps kept its signs and a hold margin of 264 ps at fast_hot. Cause of not merging: the model bench's DAC block deck at slow_cold then reached its operating point only by gmin stepping, which the bench refuses, so rtz_pulse and the model rows at slow_cold gave no value. The deck's first guess lacks the new enable's stack node and the tap flip-flops' inner nodes. Status: open; the change waits for that first guess and a model bench run at every corner.
 
-   Figures, from signoff sim with schematic leaves and the extracted OTA1 and DAC core: the model bench read the pulse 23.7 ps short at tt, 33.5 ps long at slow_cold and 32.8 ps short at fast_hot. dac_taps kept its signs at every corner, with hold margins of 344.6 ps (tt), 503.5 ps (slow_cold) and 266.4 ps (fast_hot). Its own pulse figure, at reltol 1e-3 and with an ideal d0, reads 114 ps short at tt, 90 ps below the model bench, where before the change it read 17 ps short against the model bench's 32 ps long. The dc transfer runs at slow_cold read 0.46875% FS at -0.8 and 0.8 FS, and at tt 0.46875% FS at -0.8 FS, with every row met and the operating point by plain Newton. These 294-cycle runs took 542, 545 and 527 Newton iterations a cycle (about 145,000 and 141,000 device iterations), so the change alone does not lower the cost. The 326 to 364 iterations of the earlier attempt came with chgtol of 1e-13 in the whole-circuit decks, which is not part of this change. Status: merged; the cost stays open under simulation_cost.
-
-   A profile of 36 cycles of the dc transfer deck at tt and 0.8 FS with an earlier form of this change (perf, schematic, a run outside CI on commit dc12d12 with the change applied) put 51% of the time in the PSP model's evaluation, 14% in the maths library that it calls, 4% in the rppd resistor model and 25% in ngspice itself, at about 300 Newton iterations and 76 time points a cycle. The cost of a cycle therefore follows devices times iterations, as the budget counts it.
+   A profile of 36 cycles of the dc transfer deck at tt and 0.8 FS with this change (perf, schematic, a run outside CI on commit dc12d12 with the change applied) put 51% of the time in the PSP model's evaluation, 14% in the maths library that it calls, 4% in the rppd resistor model and 25% in ngspice itself, at about 300 Newton iterations and 76 time points a cycle. The cost of a cycle therefore follows devices times iterations, as the budget counts it.
 
 Crossing runs
    Symptom: run with make crossings (the crossing table, commit 309b312), each block's shortest bench at ss with bcs passives (1.08 V, -40 C), ff at 1.08 V and 125 C, ff with wcs passives (1.32 V, 125 C) and ss with wcs passives (1.08 V, 125 C), and dctransfer at 0.8 FS at each of them and at slow_cold with 0.55 V of input common mode. Every dc transfer run completed within 1.1% FS, every trim search met its limits (at most 3.1% at 27 C and 6.9% over temperature), and every tap bench kept its signs and hold margin. The first run of the target (commit a9d9f25) also missed OTA1's common-mode loop margin (42.5 and 44.5 degrees at the two ss crossings, now 56.0 and 56.8 with the 16 um sense capacitors) and found no operating point for the OTA2 loop bench at ss with bcs passives (now found by Newton from the bench's nodesets). Still missed: OTA1's gain at ff, 1.08 V and 125 C (59.6 dB) and the integrators' linear range at 1.08 V and 125 C (0.65 to 0.70 V against the 0.8 V row, with dc transfer peaks of 0.41 to 0.44 V there). Status: open, listed. At ss with bcs passives and -40 C the dc transfer run at 0.8 FS peaks at 0.795 V on x2, inside that corner's 0.85 V range but close to the 0.8 V row. At the hot crossings some block benches still need gmin or source stepping, because their nodesets follow the supply and not the process.

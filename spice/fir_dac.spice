@@ -8,14 +8,14 @@ xff2 vdd vss ck d1 d2 dff
 xff3 vdd vss ck d2 d3 dff
 
 * one enable for every pair, active while the clock is low
-xenable vdd vss ckb rstb en enb sh shb dac_enable
+xenable vdd vss ckb rstb en enb dac_enable
 
 * switch pairs
 * cross-coupled: the cell's ap output is tin, so for d = 1 tin goes to vrefp and tip to vrefn
-xsw0 vdd vss vrefp vrefn d0 en enb sh shb t0n t0p dac_switch
-xsw1 vdd vss vrefp vrefn d1 en enb sh shb t1n t1p dac_switch
-xsw2 vdd vss vrefp vrefn d2 en enb sh shb t2n t2p dac_switch
-xsw3 vdd vss vrefp vrefn d3 en enb sh shb t3n t3p dac_switch
+xsw0 vdd vss vrefp vrefn d0 en enb t0n t0p dac_switch
+xsw1 vdd vss vrefp vrefn d1 en enb t1n t1p dac_switch
+xsw2 vdd vss vrefp vrefn d2 en enb t2n t2p dac_switch
+xsw3 vdd vss vrefp vrefn d3 en enb t3n t3p dac_switch
 
 * routes from the switch row into the resistor core and the compensation resistors
 xw0p t0p vss cparasitic c=10f $ about 100 um of metal to the core
@@ -31,7 +31,5 @@ xwd2 d2 vss cparasitic c=5f $ tap bus to the switch row
 xwd3 d3 vss cparasitic c=5f $ tap bus to the switch row
 xwen en vss cparasitic c=20f $ enable along the switch row
 xwenb enb vss cparasitic c=20f $ enable along the switch row
-xwsh sh vss cparasitic c=20f $ short gates along the switch row
-xwshb shb vss cparasitic c=20f $ short gates along the switch row
 
 .ends

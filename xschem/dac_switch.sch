@@ -11,14 +11,12 @@ C {iopin.sym} -400 -480 0 0 {name=p4 lab=vrefn}
 C {ipin.sym} -400 -440 0 0 {name=p5 lab=d}
 C {ipin.sym} -400 -400 0 0 {name=p6 lab=en}
 C {ipin.sym} -400 -360 0 0 {name=p7 lab=enb}
-C {ipin.sym} -400 -320 0 0 {name=p10 lab=sh}
-C {ipin.sym} -400 -280 0 0 {name=p11 lab=shb}
-C {opin.sym} -400 -240 0 0 {name=p8 lab=ap}
-C {opin.sym} -400 -200 0 0 {name=p9 lab=an}
+C {opin.sym} -400 -320 0 0 {name=p8 lab=ap}
+C {opin.sym} -400 -280 0 0 {name=p9 lab=an}
 T {junction areas are left at 0 so the kit's pre_layout subcircuits compute them} -400 -900 0 0 0.25 0.25 {}
 T {each side is an inverter between vrefp and vrefn followed by a transmission gate on the shared enable, so xa and xb are always driven and never leave the reference range} -400 -860 0 0 0.25 0.25 {}
 T {the data inverters switch while the clock is high and the gates are open; every pulse edge then comes from en and enb, which all cells share} -400 -820 0 0 0.25 0.25 {}
-T {the short closes once the gates have opened, so the charge left on ap and an goes across the pair instead of into the summing nodes; sh and shb come from the enable and never overlap en and enb} -400 -780 0 0 0.25 0.25 {}
+T {the short closes as the gates open, so the charge left on ap and an goes across the pair instead of into the summing nodes} -400 -780 0 0 0.25 0.25 {}
 T {data buffers} 0 -510 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MPD1
 l=0.13u
@@ -179,30 +177,30 @@ T {as MNTA} 90 780 0 0 0.2 0.2 {}
 T {short while idle} 0 1020 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1130 0 0 {name=MNSH
 l=0.13u
-w=32u
-ng=8
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 1160 2 1 {name=l148 sig_type=std_logic lab=an}
-C {lab_pin.sym} -20 1130 0 0 {name=l149 sig_type=std_logic lab=sh}
+C {lab_pin.sym} -20 1130 0 0 {name=l149 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 1100 2 1 {name=l150 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 20 1130 2 1 {name=l151 sig_type=std_logic lab=vss}
-T {ap and an sit near 0.6 V, so at slow_cold the gate has under 0.5 V of drive; 32 um settles the pair within the pulse budget} 90 1120 0 0 0.2 0.2 {}
+T {8 um only: the short overlaps the opening gates for a few tens of ps, and a 16 um one pulled milliamperes from vrefp to vrefn at every edge} 90 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 1130 0 0 {name=MPSH
 l=0.13u
-w=32u
-ng=8
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 580 1160 2 1 {name=l152 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 540 1130 0 0 {name=l153 sig_type=std_logic lab=shb}
+C {lab_pin.sym} 540 1130 0 0 {name=l153 sig_type=std_logic lab=en}
 C {lab_pin.sym} 580 1100 2 1 {name=l154 sig_type=std_logic lab=an}
 C {lab_pin.sym} 580 1130 2 1 {name=l155 sig_type=std_logic lab=vdd}
-T {as MNSH; with both halves the pair settles at every corner} 650 1120 0 0 0.2 0.2 {}
+T {ap and an sit near 0.6 V, so both halves conduct; the pulse comes out 0.1 to 0.3 ns long, a gain of +0.5% at slow_cold} 650 1120 0 0 0.2 0.2 {}
 T {wire loads} 0 1360 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1470 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 0 1440 2 1 {name=l156 sig_type=std_logic lab=ap}

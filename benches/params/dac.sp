@@ -86,15 +86,11 @@ xrgn y2n h1n vss rppd w=1u l={rg_l} b=0 m=1
 vh1p h1p 0 0.6
 vh1n h1n 0 0.6
 
-* operating point's first guess, in reset with the clock low and every pair shorted; the tap flip-flops
-* have no clear and settle with d1 to d3 high, as Newton from zero fails on the latches
-.nodeset v(ck)=0 v(ckb)={vdd} v(rst)={vdd} v(rstb)=0 v(d0)=0 v(d0b)={vdd} v(bs)=0 v(d1)={vdd} v(d2)={vdd} v(d3)={vdd}
-.nodeset v(xfir.en)=0 v(xfir.enb)={vdd} v(xfir.sh)={vdd} v(xfir.shb)=0 v(t0p)=0.6 v(t0n)=0.6 v(t1p)=0.6 v(t1n)=0.6
-.nodeset v(t2p)=0.6 v(t2n)=0.6 v(t3p)=0.6 v(t3n)=0.6
-.nodeset v(xfir.xenable.ex)=0 v(xfir.xenable.enstack)=0 v(xfir.xenable.nstack)=0 v(xfir.xenable.pstack)={vdd}
-.nodeset v(xfir.xff1.m1)=0 v(xfir.xff1.m2)={vdd} v(xfir.xff1.m3)=0 v(xfir.xff1.s1)=0 v(xfir.xff1.s2)={vdd} v(xfir.xff1.s3)=0
-.nodeset v(xfir.xff2.m1)={vdd} v(xfir.xff2.m2)=0 v(xfir.xff2.m3)={vdd} v(xfir.xff2.s1)=0 v(xfir.xff2.s2)={vdd} v(xfir.xff2.s3)=0
-.nodeset v(xfir.xff3.m1)={vdd} v(xfir.xff3.m2)=0 v(xfir.xff3.m3)={vdd} v(xfir.xff3.s1)=0 v(xfir.xff3.s2)={vdd} v(xfir.xff3.s3)=0
+* operating point's first guess, in reset with the clock low, every tap at 0 and every pair shorted,
+* as Newton from zero fails on the latches
+.nodeset v(ck)=0 v(ckb)={vdd} v(rst)={vdd} v(rstb)=0 v(d0)=0 v(d0b)={vdd} v(bs)=0 v(d1)=0 v(d2)=0 v(d3)=0
+.nodeset v(xfir.en)=0 v(xfir.enb)={vdd} v(t0p)=0.6 v(t0n)=0.6 v(t1p)=0.6 v(t1n)=0.6 v(t2p)=0.6 v(t2n)=0.6
+.nodeset v(t3p)=0.6 v(t3n)=0.6
 
 * trapezoidal steps, because gear steps under the same ceiling put errors of up to 0.6% of a tap's
 * charge into the cycles in which a tap changes; these agree with gear steps of 0.1 ns within 0.02%
