@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := build/layout/dac_core.gds build/layout/ota1.gds
 EXTRACTED := build/extracted_own/dac_core.spice build/extracted_own/ota1.spice
 
-.PHONY: all deps netlist layout model extracted trim test modulator signoff stress crossings sndr-tt logic flow model-records model-params quick recovery
+.PHONY: all deps netlist layout model extracted trim test modulator signoff stress crossings sndr-tt logic flow model-records model-params quick recovery no-rshunt
 all: netlist layout model
 
 deps: build/.deps
@@ -108,6 +108,10 @@ model-records: deps model
 # overload at 1.0 FS and recovery at 0.5 FS with the control logic through d_cosim, three corners, outside CI
 recovery: netlist layout deps
 	signoff sim sweeps/recovery.toml recovery --corner tt,slow_cold,fast_hot -j 3 --out build/recovery/corners
+
+# the whole circuit at 0.4 FS without the node shunts, three corners, outside CI
+no-rshunt: netlist layout deps
+	signoff sim sweeps/no_rshunt.toml no_rshunt --corner tt,slow_cold,fast_hot --at vin_fs=0.4 -j 3 --out build/no-rshunt | tee build/no-rshunt.txt
 
 # four transistor records at tt with the input sine at four phases, about an hour on four cores, beside
 # the model's figure for the same records with the parameters of a model bench run at tt

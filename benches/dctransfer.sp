@@ -1,6 +1,9 @@
 sibstream dc transfer, 32 cycles after reset then 256
 .param trim_set=0
 .include fixture.spice
+* itl1 lets source stepping finish at slow_cold; rshunt puts 1 Gohm from every node to ground, 0.6 nA at
+* the common mode, so that no node is held by leakage alone on a clock edge
+.option itl1=1000 rshunt=1e9
 .model sibstream_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sibstream_ctrl_cosim.vvp"] delay=100p
 .tran 2n {t_analog_release+290*ts}
 .meas tran vin_used param='vin_fs'

@@ -39,7 +39,3 @@ rinn inn_s inn 50
 
 .include dut.spice
 .include reset_state_ovl.spice
-
-* itl1 lets source stepping finish at slow_cold; rshunt puts 1 Gohm from every node to ground, 0.6 nA at
-* the common mode, so that no node is held by leakage alone on a clock edge
-.option itl1=1000 rshunt=1e9

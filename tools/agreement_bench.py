@@ -32,6 +32,7 @@ def circuit_deck(header, netlist, vin_fs=INPUT_FS, image=COSIM_IMAGE):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{ROOT}/benches/fixture.spice"',
+        ".option itl1=1000 rshunt=1e9",
         f'.model sibstream_ctrl_logic d_cosim simulation="ivlng" sim_args=["{image}"] delay=100p',
         f".param vin_fs={vin_fs}",
         ".tran 2n {t_analog_release+290*ts}",
