@@ -114,6 +114,9 @@ Simulation cost over the budget of 60,000
 Non-overlapping short and a charge tolerance, not merged
    Symptom: the model bench read the RTZ pulse 391 ps longer than half a period at slow_cold (CI rehearsal of commit be550ff), and a cycle cost 102,000 to 139,000 MOS device iterations. Attempt: the enable makes the shorts' gates itself, so that they never overlap the transmission gates, with a 32 um short (267 devices), and the whole-circuit decks set chgtol to 1e-13. On schematic runs of commit 15d7a24 with the change applied, before the present loop, dac_taps at reltol 1e-4 read -16, 0 and -6 ps against half a period at tt, slow_cold and fast_hot, the dc transfer runs at slow_cold read 0.3125% FS at -0.8 and 0.8 FS, and 294-cycle dc transfer runs took 326 to 364 iterations a cycle (87,100 to 97,300 device iterations). On commit dc12d12 with the change applied, two dc transfer runs at tt (-0.8 and 0.8 FS) met every row by plain Newton, and dac_taps kept its signs and a hold margin of 264 ps at fast_hot. Cause of not merging: the model bench's DAC block deck at slow_cold then reached its operating point only by gmin stepping, which the bench refuses, so rtz_pulse and the model rows at slow_cold gave no value. The deck's first guess lacks the new enable's stack node and the tap flip-flops' inner nodes. Status: open; the change waits for that first guess and a model bench run at every corner.
 
+Non-overlapping short with a weak shb pull-up, not merged
+   Symptom: the same short without chgtol, rebuilt on the present loop, read the RTZ pulse 49 ps short at tt, 46 ps long at slow_cold and 70 ps short at fast_hot (model bench), and wider shorts moved every corner shorter by about the same amount. Attempt: the enable makes sh and shb itself, its NAND takes shb as a third input so that the gates close only after both shorts are off, a weak shb pull-up (5 um) delays the pulse start most where the gates are slow, and 2.7 kohm of rppd between en and the gate that drives sh centres the width (commits 1e0d638 to 66d2f4a, 267 MOS devices without the logic). The model bench read 23.7 ps short at tt, 33.5 ps long at slow_cold and 32.8 ps short at fast_hot, every parameter deck by plain Newton, dac_taps kept its signs with hold margins of 345, 504 and 266 ps, and dc transfer runs at slow_cold read 0.46875% FS at -0.8 and 0.8 FS (signoff sim, schematic leaves with the extracted OTA1 and DAC core). Cause of not merging: the slow shb and sh edges raise the Newton iterations of a whole-circuit cycle by 20 to 24%. With the logic in the decks, the dc transfer run at slow_cold and 0.8 FS took 552 iterations a cycle (167,798 over 304 cycles) against 459 (139,475) without the short, and 291 MOS devices against 281, about 160,000 device iterations a cycle. Scaled by that ratio, the CI run pinned to two cores, measured at 82 minutes before the logic on commit d268610, comes out past 100 minutes (an estimate, not a run). Status: rtz_pulse stays open with this attempt's figures as its best; a form of the short whose edges are as fast as the enable's is the next attempt.
+
    A profile of 36 cycles of the dc transfer deck at tt and 0.8 FS with this change (perf, schematic, a run outside CI on commit dc12d12 with the change applied) put 51% of the time in the PSP model's evaluation, 14% in the maths library that it calls, 4% in the rppd resistor model and 25% in ngspice itself, at about 300 Newton iterations and 76 time points a cycle. The cost of a cycle therefore follows devices times iterations, as the budget counts it.
 
 Crossing runs
