@@ -233,7 +233,15 @@ While int_rst is asserted the integrator capacitors are shorted, every DAC pair 
 
 The limit of 22 lies above the longest run that the model makes after a release and in steady state at plus and minus 0.8 FS over trimmed RC from 0.936 to 1.064 (at most 21, at +0.8 FS and RC 0.936, 20 ps of jitter, three seeds, ideal loop parameters), and four bits above the longest run of the transistor dc transfer runs (18). The model's DC sweep from -1 to 1 FS in 0.01 FS steps with the corner parameters of the rehearsal of commit be550ff (make model-records, 4096 cycles a point at 20 ps) reaches a run over the limit from 0.84 to 0.85 FS and from -0.89 to -0.91 FS, and its bitstream mean rises monotonically up to there at every corner, within 1.0% FS of the input from -0.8 to 0.8 FS. Some records at 0.9 FS and at a -1 dBFS sine do not trip.
 
-In the recovery runs (make recovery: 1.0 FS until ovl, then 0.5 FS, schematic leaves with the extracted OTA1 and DAC core and the logic through d_cosim, with the loop values before the present search), ovl asserted at cycle 33 or 34, int_rst was held for 16 cycles, and the loop recovered at every corner. At the release after the overload both common modes were within 1.2 mV of their values in reset. The second integrator's common mode settles slowest at fast_hot, where it swings by 286 mV and needs 11 of the 16 cycles to come within 1 mV.
+In the recovery runs (make recovery on commit 1ad7136: 1.0 FS until ovl, then 0.5 FS, schematic leaves with the extracted OTA1 and DAC core, the logic through d_cosim and the reset latch at transistor level), ovl asserted at cycle 33 after rst_n rose at every corner, the overload reset lasted 16.5 cycles from the logic's edge to the latch's release, and the loop recovered with no further overload. At the release after the overload both common modes were within 1.2 mV of their values in reset. The first integrator's common mode swings by 15 to 23 mV and stays within 1 mV of its final reset value after 3 cycles. The second integrator's swings by 188 mV (slow_cold), 224 mV (tt) and 266 mV (fast_hot) and stays within 1 mV after 6, 8 and 10 of the 16 cycles. The 256-cycle bitstream mean after recovery reads the 0.5 FS input within 0.78% FS, one step of such a mean.
+
+=========  =========  ================  ===================  ===================  ======================
+corner     ovl cycle  reset (cycles)    cm1 at release (mV)  cm2 at release (mV)  cm2 settled (cycles)
+=========  =========  ================  ===================  ===================  ======================
+tt         33         16.5              -0.07                -0.003               8
+slow_cold  33         16.5              -1.13                -0.21                6
+fast_hot   33         16.5              -0.06                -0.09                10
+=========  =========  ================  ===================  ===================  ======================
 
 Clock and references
 --------------------

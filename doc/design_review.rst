@@ -192,7 +192,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - serious
      - int_rst after an overload is held for 16 cycles.
      - logic bench (overload hold); transistor recovery run from 1.0 FS back to 0.5 FS
-     - yes; the recovery runs at three corners (loop before the new search) released with both common modes within 1.2 mV of their reset values
+     - yes; the recovery runs at three corners on commit 1ad7136, with the logic through d_cosim, released with both common modes within 1.2 mV of their reset values
    * - M3
      - The 0.6 dB SNDR margin came from one seed pair; over 12 pairs the worse-RC figure at 20 ps spans 66.18 to 66.92 dB and 32 uV of noise costs 0.13 to 0.20 dB.
      - serious
