@@ -119,6 +119,9 @@ Non-overlapping short with a weak shb pull-up, not merged
 
    A profile of 36 cycles of the dc transfer deck at tt and 0.8 FS with this change (perf, schematic, a run outside CI on commit dc12d12 with the change applied) put 51% of the time in the PSP model's evaluation, 14% in the maths library that it calls, 4% in the rppd resistor model and 25% in ngspice itself, at about 300 Newton iterations and 76 time points a cycle. The cost of a cycle therefore follows devices times iterations, as the budget counts it.
 
+Second operating point without the node shunts
+   Symptom: the whole circuit without the 1 Gohm shunts of rshunt (make no-rshunt, 0.4 FS, 64 cycles after 32 of settling, commit 1ad7136) reached its operating point at slow_cold only by source stepping, after dynamic and true gmin stepping had failed; tt and fast_hot solved by Newton. Cause: an operating-point analysis of the same deck found a second DC solution, with both integrators' outputs within 3 mV of ground, OTA1's first-stage outputs at 0.97 V and its common-mode loop saturated. The shared reset state guesses the OTAs' inner nodes but not the bias mirrors (ibias, ib1 and ib2), which then start at 0 V, and the shunts had been enough to steer Newton away from the second solution. No node without a DC path was found, since every node solved with the shunts removed. Fix: the no-rshunt deck guesses the three bias nodes (0.36, 0.42 and 0.37 V at tt, 0.06, 0.03 and 0.05 V higher at slow_cold), and its runs at the three corners (commit 9572643, schematic leaves with the extracted OTA1 and DAC core) then solved by plain Newton, with a fraction of ones of 0.701, 0.691 and 0.702 against 0.70 for the input and no ovl. The start-up bench, which ramps the supply from zero, settles at every corner, so power-up does not end in the second solution. Status: the shared reset state of the CI decks has not taken the same guess yet; it changes the first guess of every CI deck and waits for a CI run.
+
 Crossing runs
    Symptom: run with make crossings (the crossing table, commit 309b312), each block's shortest bench at ss with bcs passives (1.08 V, -40 C), ff at 1.08 V and 125 C, ff with wcs passives (1.32 V, 125 C) and ss with wcs passives (1.08 V, 125 C), and dctransfer at 0.8 FS at each of them and at slow_cold with 0.55 V of input common mode. Every dc transfer run completed within 1.1% FS, every trim search met its limits (at most 3.1% at 27 C and 6.9% over temperature), and every tap bench kept its signs and hold margin. The first run of the target (commit a9d9f25) also missed OTA1's common-mode loop margin (42.5 and 44.5 degrees at the two ss crossings, now 56.0 and 56.8 with the 16 um sense capacitors) and found no operating point for the OTA2 loop bench at ss with bcs passives (now found by Newton from the bench's nodesets). Still missed: OTA1's gain at ff, 1.08 V and 125 C (59.6 dB) and the integrators' linear range at 1.08 V and 125 C (0.65 to 0.70 V against the 0.8 V row, with dc transfer peaks of 0.41 to 0.44 V there). Status: open, listed. At ss with bcs passives and -40 C the dc transfer run at 0.8 FS peaks at 0.795 V on x2, inside that corner's 0.85 V range but close to the 0.8 V row. At the hot crossings some block benches still need gmin or source stepping, because their nodesets follow the supply and not the process.
 

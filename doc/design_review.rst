@@ -173,8 +173,8 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - The whole-circuit benches put 1 Gohm from every node to ground, which can hide a node with no DC path.
      - minor
      - One short whole-circuit run at each corner without the shunts, outside CI.
-     - a run outside CI
-     - no, not run
+     - make no-rshunt
+     - yes; the runs at three corners on commit 9572643 solved by plain Newton once the deck guessed the bias mirrors, and showed a second DC solution that the shunts had hidden (design notes)
    * - G6
      - The README told the history of runs and commits where a reference document gives each figure with its source and run.
      - minor
