@@ -14,7 +14,8 @@ inp, inn --/\/\--+--[ integ1 ]--+--/\/\--+--[ integ2 ]--+--[ comparator ]--+-- d
                  +<-- FIR RTZ DAC, taps d0 d1 d2 d3 <-- dff dff dff <------+
                         switch nodes --> compensation resistors --> integ2 input
 
-rst_n, bs --> sibstream_ctrl --> int_rst (integrators, taps, DAC shorts), ovl
+rst_n, bs --> sibstream_ctrl --> latch, open while clk is low --> int_rst (integrators, taps, DAC shorts)
+                            +--> buffer --> ovl
 ```
 
 Every DAC pair drives current only while the clock is low and is shorted while the clock is high, so both edges of each pulse come from clock edges, and one enable serves all four switch cells. Each side of a switch cell is an inverter between vrefp and vrefn followed by a transmission gate, so no node of the cell is ever left without a DC path. The comparator decides on the rising edge, and the three tap flip-flops shift on the same edge. The compensation resistors hang on the FIR switch nodes with p and n exchanged, so the compensation DAC needs no switches of its own.
@@ -78,6 +79,7 @@ The flow needs ngspice, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilo
 |---|---|---|
 | `make test` | installs the Python packages, netlists the leaf cells, builds the logic's d_cosim image and runs the short tests of the loop design script, the model, the logic, the measurements, the layout helpers and the extraction | about 3 minutes |
 | `make quick` | the model's spectrum at tt at -4 dBFS and 20 ps of jitter, from the committed parameters in `model/params_tt.txt`, into `build/model-spectrum/spectrum.png` | about 40 s |
+| `make model` | the Verilator binary of the model that every model and agreement bench runs | about 30 s |
 | `make layout` | the GDS of the DAC core and OTA1 from their Magic scripts, and their extracted netlists | under a minute |
 | `make logic`, `make flow` | the logic bench (self-checking bench around the model and the reset test) and the OpenROAD flow of `sibstream_ctrl` | under a minute, and about 3 minutes on 3 cores |
 | `make model-records` | the model bench at the three corners, then DC transfer from -1 to 1 FS, SNDR against amplitude and against jitter from 0 to 40 ps, into `doc/` | about 8 minutes on 8 cores |
@@ -85,6 +87,7 @@ The flow needs ngspice, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilo
 | `make modulator` | the whole modulator at tt with a -6 dBFS sine over 2048 cycles, its SNDR and `build/spectrum.png` | about an hour |
 | `make sndr-tt` | four such transistor records with the sine at four phases side by side, their SNDR from the summed powers, and the model's figure for the same records | about an hour on 4 cores |
 | `make recovery` | the whole circuit with the logic through d_cosim, 1.0 FS until ovl and then 0.5 FS, at the three corners | about 15 minutes on 3 cores |
+| `make no-rshunt` | the whole circuit at 0.4 FS without the 1 Gohm node shunts, 96 cycles at each corner, to show that every node has a DC path | about 4 minutes on 3 cores |
 | `make trim` | the 27 C trim search for each passive set, which rewrites `spice/trim.spice` | about 5 minutes |
 | `make stress` | twenty whole-circuit dc transfer runs at tt and slow_cold, eight with mismatch, and the fast_hot case at -0.8 FS with the DAC core's capacitors scaled by 0.999, 1.001 and 1.002, into `doc/stress_table.rst` | about 40 minutes on 8 cores |
 | `make crossings` | each block's shortest bench and a dc transfer run at the crossings of the specification's ranges, into `doc/crossings_table.rst` | about 20 minutes on 8 cores |
@@ -95,9 +98,7 @@ The flow needs ngspice, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilo
 
 ## Simulation cost
 
-The cost of a whole-circuit run is counted as MOS devices times Newton iterations a clock cycle, which does not depend on the machine; the plan's budget is 60,000. The modulator has 257 MOS devices, 74 rppd units in the DAC core and 2 fF to 2 pF of extracted wiring in the drawn cells, and the top cell adds the logic's d_cosim device and 24 MOS devices in the kit cells at its outputs. The benches integrate with gear at reltol 1e-3 and a 2 ns step ceiling. Every deck with the logic sets xtrtol to 7, because ngspice lowers trtol to 1 for a circuit that holds an XSPICE device. The logic leaves the Newton iterations a cycle unchanged (418 against 417 in a dc transfer run at tt and 0.8 FS, 464 against 465 in the start-up run at tt, signoff sim outside CI, schematic leaves with the extracted OTA1 and DAC core), but the 24 MOS devices make each iteration about 9% dearer. Run side by side on the same machine, the start-up run took 1.92 s a cycle against 1.74 s without the logic. The decks also run 10 more cycles in reset. In the rehearsal of commit be550ff the 294-cycle dc transfer runs took 417 to 515 Newton iterations a cycle at tt (107,000 to 132,000 device iterations), 454 to 577 at slow_cold (117,000 to 148,000) and 397 to 487 at fast_hot (102,000 to 125,000), about twice the budget. A profile of the time steps places the cost on the clock edges and on tap 0's data edge (design notes).
-
-A clean-clone `.ci/run` of commit 057eef6 took 77 minutes on 8 cores and 122 minutes pinned to two cores. The present tree adds the model bench (about 3 minutes a corner), the agreement bench (one 304-cycle transistor run a corner with the model's block simulations), the logic bench, the flow and two faults. Sign-off starts the 2,113-cycle modulator run after the 31 dc transfer runs, so on 8 cores it is the tail. The rehearsal of commit be550ff on a clean clone (8 cores, with other simulations beside it) reached the modulator run after 69 minutes, which then needs close to an hour of its own, so the rehearsal had not finished when this was written; a run on a quiet 8-core machine is expected near 100 minutes. No two-core rehearsal of the present tree was made, and at this cost one would not finish within 100 minutes. Both the 30-minute aim and the two-core limit are open items.
+The cost of a whole-circuit run is counted as MOS devices times Newton iterations a clock cycle, which does not depend on the machine; the plan's budget is 60,000. The modulator has 257 MOS devices, 74 rppd units in the DAC core and 2 fF to 2 pF of extracted wiring in the drawn cells, and the top cell adds the logic's d_cosim device and 24 MOS devices in the kit latch and buffer at its outputs. The benches integrate with gear at reltol 1e-3 and a 2 ns step ceiling, and every deck with the logic sets xtrtol to 7, because ngspice lowers trtol to 1 for a circuit that holds an XSPICE device. The dc transfer runs of the two-core rehearsal of commit 1ad7136 (304 cycles, schematic leaves with the extracted OTA1 and DAC core) took 418 to 523 Newton iterations a cycle at tt (118,000 to 147,000 device iterations) and 461 to 551 at slow_cold (130,000 to 155,000), about twice the budget, and 1.4 to 2.0 s a cycle on this project's 8-core machine with other simulations on the remaining cores. A profile of the time steps places the cost on the clock edges and on tap 0's data edge (design notes).
 
 ## Files
 
