@@ -265,7 +265,7 @@ Curves
 
 .. figure:: spectrum_tt.png
 
-   Spectrum of the transistor bitstream of the modulator bench at tt, -6 dBFS, 2048 cycles (modulator run of the CI rehearsal of commit 309b312, with the loop coefficients before the present search, schematic leaves with the extracted OTA1 and DAC core).
+   Spectrum of the transistor bitstream of the modulator bench at tt, -6 dBFS, 2048 cycles, input phase 0 degrees (one of the four records of make sndr-tt on commit 1ad7136, schematic leaves with the extracted OTA1 and DAC core, the logic through d_cosim). The four records read 65.5, 70.1, 66.5 and 67.5 dB at input phases 0, 90, 180 and 270 degrees and 67.1 dB from their summed powers, against 66.6 dB for the model over 16 seeds of the same records with its measured noise.
 
 .. figure:: noise_density.png
 

@@ -164,6 +164,8 @@ Verilator builds of the model
 Four transistor records at tt against the model
    Symptom: make sndr-tt read 65.41 dB from the summed powers of four 2048-cycle transistor records at -6 dBFS (input phases 0, 90, 180 and 270 degrees; 64.81, 66.02, 65.27 and 65.65 dB), and the model 63.71 dB for the same four records without noise or jitter, 1.7 dB lower. Cause: the spread of short records. The noiseless model differs from the transistors only in bins 3 to 7 (-80.5 against -85.8 dBFS a bin) and agrees at the band edge (-77.2 dBFS in bins 18 to 21 for both), and any change of a parameter moves its four-record figure by 1 to 2 dB. With its measured noise, 16 seeds of the same four records read 64.94 dB in all, and one set of four records reads 65.08 dB on average with a sigma of 1.10 dB (62.65 to 67.49 dB). Status: the model agrees with the transistors within that spread; the figures are from the modulator runs of make sndr-tt (schematic leaves, extracted OTA1 and DAC core) and the model with the committed tt parameters.
 
+   Rerun on the present loop (make sndr-tt on commit 1ad7136, schematic leaves with the extracted OTA1 and DAC core, the logic through d_cosim): the four records read 65.49, 70.06, 66.46 and 67.51 dB at input phases 0, 90, 180 and 270 degrees, 67.08 dB from their summed powers. The model with the parameters of a model bench run at tt of the same commit read 68.02 dB for the same four records without noise or jitter and 66.64 dB over 16 seeds with its measured noise, where one set of four records reads 66.70 dB on average with a sigma of 0.72 dB (65.37 to 67.91 dB). The transistors and the model agree within 1 dB on both measures, so no mechanism beyond the spread of short records was sought.
+
 Reset from d_cosim released at the operating point
    Symptom: in the first bridge test of the logic in the loop, the bridged int_rst sat at 0 V through the operating point and rose 150 ps into the transient, so the operating point was found out of reset. Cause: d_cosim sets every output to 0 at initialisation, and the logic's output at time zero arrives only after the bridge delay. Fix: the logic's reset output leaves the co-simulation inverted (int_rst_n), and the kit's sg13g2_buf_1 at transistor level drives the modulator's rst_n from it, so the operating point is found in reset. A kit latch has since taken the buffer's place (next entry).
 

@@ -162,7 +162,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - serious
      - The loop search was run again with the OTAs' measured delays, 32 uV of input noise and 8 seeds; the new coefficients give the model 66.6 to 66.9 dB at the three corners. Four transistor records at tt with different input phases (make sndr-tt) were set against the model.
      - sndr_model, jitter_penalty at every corner; make sndr-tt
-     - yes for the model rows at every corner; make sndr-tt ran on the loop before the new search
+     - yes; the model rows at every corner, and make sndr-tt on commit 1ad7136 (67.08 dB from four transistor records against 66.64 dB for the model over 16 seeds of the same records)
    * - G4
      - A whole-circuit run that once diverged to NaN about 0.4 ns after a rising edge completes when the DAC core's capacitors are scaled by 0.999, 1.001 or 1.002, so the stop is rare but any change of the circuit can bring it back.
      - serious
