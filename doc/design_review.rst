@@ -154,7 +154,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
    * - G2
      - dc_transfer read 1.875% FS at slow_cold and -0.8 FS, because the RTZ pulse comes out 0.1 to 0.3 ns longer than half a period and the DAC is about 1.2% strong there. The mismatch rows run at tt, so a part at slow_cold with 1.5 sigma of offset misses 2%.
      - serious
-     - The model carries each tap's pulse charge by polarity, measured on the switch cells and enable with the extracted core, and agrees with the transistors at slow_cold within 0.08% FS. The loop found with the OTA delays lowers the dc transfer error at slow_cold and -0.8 FS to 1.09% FS. The pulse itself is not yet within 50 ps of half a period (row rtz_pulse, open).
+     - The model carries each tap's pulse charge by polarity, measured on the switch cells and enable with the extracted core, and agrees with the transistors at slow_cold within 0.08% FS. The loop found with the OTA delays lowers the dc transfer error at slow_cold and -0.8 FS to 1.09% FS. A non-overlapping short driven by the enable brought the pulse within 34 ps of half a period at every corner, but raised the Newton iterations of a whole-circuit cycle by a fifth and was not merged (row rtz_pulse, open, design notes).
      - dc_transfer, model_agreement, rtz_pulse
      - partly; the slow_cold mismatch run outside CI was not made
    * - G3
