@@ -4,7 +4,7 @@
 
 rst_n is taken through a two-flop synchroniser. `int_rst` is asserted as soon as rst_n falls, without waiting for a clock edge, and is released 8 clock cycles after the synchronised rise, by when the tap flip-flops have emptied. Every register is cleared by rst_n directly and then held clear until the synchronised rise, so a release of rst_n close to a clock edge can upset none of them.
 
-`int_rst` moves on a rising clock edge, while the comparator evaluates. The macro's top passes it to the analog reset through a kit latch (sg13g2_dllrq_1) that is transparent while the clock is low, so a release reaches the loop on the following falling edge and an assertion at once. After release the logic counts equal consecutive bits. The bit that it samples on the first edge after the release of `int_rst` is still the comparator's reset value, because the loop is released only half a period later, and is not counted. A run one longer than `RUN_LIMIT` sets `ovl`, which stays high until rst_n falls, and asserts `int_rst` for 16 cycles, which covers the common-mode excursion of about 400 ns (tt) of an integrator reset from deep saturation. The loop then restarts as it does after rst_n, with the taps at bit 0.
+`int_rst` moves on a rising clock edge, while the comparator evaluates. The macro's top passes it to the analog reset through a kit latch (sg13g2_dllrq_1) that is transparent while the clock is low, so a release reaches the loop on the following falling edge and an assertion at once. After release the logic counts equal consecutive bits. The bit that it samples on the first edge after the release of `int_rst` is the comparator's decision at the releasing edge, made with the loop still in reset, and is not counted. A run one longer than `RUN_LIMIT` sets `ovl`, which stays high until rst_n falls, and asserts `int_rst` for 16 cycles, which covers the common-mode excursion of about 400 ns (tt) of an integrator reset from deep saturation. The loop then restarts as it does after rst_n, with the taps at bit 0.
 
 ## Ports
 
