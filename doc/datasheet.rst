@@ -94,7 +94,7 @@ Operating conditions
 Results
 -------
 
-The corners are tt (1.2 V, 27 C, typical transistors and passives), slow_cold (ss, 1.08 V, -40 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 125 C, bcs resistors and capacitors). Each integrator's trim code is the one that the 27 C search picks for the corner's passives, as production test would. The table below gives the worst value of each row at each corner in the CI rehearsal of commit be550ff on a clean clone. Rows function_tt, operating_point_modulator had not been judged when this was written, because sign-off runs them after the dc transfer runs and the 2,113-cycle modulator run was still going when this was written; the CI run of the landing commit judges them. Mismatch rows run 8 samples at tt, and supply_current, function_tt and the logic and flow rows run at tt alone.
+The corners are tt (1.2 V, 27 C, typical transistors and passives), slow_cold (ss, 1.08 V, -40 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 125 C, bcs resistors and capacitors). Each integrator's trim code is the one that the 27 C search picks for the corner's passives, as production test would. The table below gives the worst value of each row at each corner in the CI rehearsal of commit be550ff on a clean clone, before the control logic ran in the whole-circuit benches; the CI run of commit b888341 had not finished when this was written. Mismatch rows run 8 samples at tt, and supply_current, function_tt and the logic and flow rows run at tt alone.
 
 .. include:: results_table.rst
 
@@ -143,7 +143,7 @@ The 70 dB stretch SNDR lies beyond the jitter ceiling of a second-order loop at 
 Offsets before trim
 -------------------
 
-The table gives the bitstream mean over 256 cycles less the input, corrected by the change of x1 over the window and by the FIR tail at its ends, from the dc transfer runs of the CI rehearsal of commit be550ff (the rows it had judged when this table was written). At 0 FS it is the offset; at the other inputs it also holds the gain error, which at slow_cold comes from the long RTZ pulse. For a mismatch sample the mean of its two values is its offset.
+The table gives the bitstream mean over 256 cycles less the input, corrected by the change of x1 over the window and by the FIR tail at its ends, from the dc transfer runs of the CI run of commit b888341 (schematic leaves with the extracted OTA1 and DAC core, the logic through d_cosim). At 0 FS it is the offset; at the other inputs it also holds the gain error, which at slow_cold comes from the long RTZ pulse. For a mismatch sample the mean of its two values is its offset.
 
 .. list-table::
    :header-rows: 1
@@ -155,71 +155,71 @@ The table gives the bitstream mean over 256 cycles less the input, corrected by 
      - at 0.4 FS
      - at 0.8 FS
    * - tt
-     - -0.052% FS
-     - -0.101% FS
-     - -0.001% FS
-     - 0.085% FS
-     - -0.011% FS
+     - -0.060% FS
+     - -0.107% FS
+     - -0.017% FS
+     - 0.073% FS
+     - -0.003% FS
    * - slow_cold
-     - 1.095% FS
-     - 0.504% FS
-     - 0.061% FS
-     - -0.387% FS
-     - -0.920% FS
+     - 1.049% FS
+     - 0.510% FS
+     - 0.087% FS
+     - -0.363% FS
+     - -0.906% FS
    * - fast_hot
-     - -0.122% FS
-     - -0.138% FS
-     - -0.013% FS
-     - 0.148% FS
-     - 0.132% FS
-   * - tt, sample 1
-     - -0.193% FS
-     -
-     -
-     -
-     - -0.128% FS
-   * - tt, sample 2
-     - -0.002% FS
-     -
-     -
-     -
-     - 0.042% FS
-   * - tt, sample 3
-     - 0.019% FS
-     -
-     -
-     -
-     - 0.023% FS
-   * - tt, sample 4
+     - -0.148% FS
+     - -0.118% FS
+     - 0.001% FS
+     - 0.145% FS
      - 0.124% FS
+   * - tt, sample 1
+     - -0.213% FS
      -
      -
      -
-     - 0.160% FS
+     - -0.159% FS
+   * - tt, sample 2
+     - 0.004% FS
+     -
+     -
+     -
+     - 0.047% FS
+   * - tt, sample 3
+     - 0.024% FS
+     -
+     -
+     -
+     - -0.008% FS
+   * - tt, sample 4
+     - 0.113% FS
+     -
+     -
+     -
+     - 0.219% FS
    * - tt, sample 5
-     - 0.086% FS
+     - 0.082% FS
      -
      -
      -
-     - 0.264% FS
+     - 0.278% FS
    * - tt, sample 6
-     - -0.051% FS
+     - -0.047% FS
      -
      -
      -
-     - 0.086% FS
+     - 0.115% FS
    * - tt, sample 7
-     - 0.068% FS
+     - 0.041% FS
      -
      -
      -
-     - 0.155% FS
+     - 0.146% FS
    * - tt, sample 8
      - -0.011% FS
      -
      -
      -
-     - -0.015% FS
+     - -0.007% FS
 
 Trim
 ----

@@ -150,7 +150,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - blocker
      - Not fixed. The model bench (about 3 minutes a corner with its block simulations), the logic bench (under a minute) and the flow (about 3 minutes on 3 cores) were kept short, but the whole-circuit cost per cycle is unchanged, and sign-off starts the modulator run only after the dc transfer runs, whatever the order of the benches.
      - two-core rehearsal; simulation cost figures in the README
-     - no; the cost is still about twice the budget and no two-core rehearsal of the present tree was run (open items simulation_cost and ci_time)
+     - no; the cost is still about twice the budget, and the two-core rehearsal of commit 1ad7136 on this project's machine, at 1.4 to 2.3 s a cycle, was stopped after 144 minutes with the modulator and dc transfer runs done (open items simulation_cost and ci_time, design notes)
    * - G2
      - dc_transfer read 1.875% FS at slow_cold and -0.8 FS, because the RTZ pulse comes out 0.1 to 0.3 ns longer than half a period and the DAC is about 1.2% strong there. The mismatch rows run at tt, so a part at slow_cold with 1.5 sigma of offset misses 2%.
      - serious
@@ -204,7 +204,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - serious
      - The check is a rehearsal pinned to two cores within 100 minutes; the model and the flow are timed apart.
      - two-core rehearsal
-     - no, not run
+     - partly; the two-core rehearsal of commit 1ad7136 ran on this project's machine and was stopped after 144 minutes (design notes), and the model and the flow are timed apart in the README
    * - M5
      - The budget and verification tables gave the agreement bench 1024 cycles, 2,300 more whole-circuit cycles than the CPU count.
      - minor
