@@ -114,6 +114,9 @@ Simulation cost over the budget of 60,000
 Two-core rehearsal on this project's machine
    Symptom: a clean-clone .ci/run of commit 1ad7136 pinned to two cores (taskset -c 0,1, CI=true, empty HOME) was stopped after 82 minutes, with make test, both drawn-cell configurations (SIGNOFF PASS), the 2,113-cycle modulator run and 11 of the 31 dc transfer runs done. The modulator run took 3,525 s, 1.61 s a cycle, and the dc transfer runs 415 to 709 s, 1.4 to 2.3 s a cycle, where the plan's measurement of commit d268610 gives about 200 s for a dc transfer run and 20 minutes for the modulator run on the machine of that measurement. Cause: the speed of this machine, not the load beside the run. The last dc transfer run (fast_hot, -0.8 FS) ran with the other six cores idle and still took 483 s, The Newton iterations a cycle (418 to 551) are close to those of commit d268610 (399 to 478), and the logic's latch and buffer add about 10% to the time of an iteration. At this rate the whole run needs about 200 minutes pinned to two cores here. Status: open under ci_time; the figure that decides the 100 minutes is a two-core run on the machine of the plan's measurement.
 
+Start-up stop at slow_cold with the logic in the deck
+   Symptom: in the CI run of commit b888341 the start-up run at slow_cold stopped with "timestep too small" at 1.397 us after the supply ramp, ngspice naming no node; tt and fast_hot completed, and the same deck at slow_cold completed (1.81 us) on the circuit with the non-overlapping short. Cause: not traced yet. Status: open, listed under startup and ovl_startup.
+
 Non-overlapping short and a charge tolerance, not merged
    Symptom: the model bench read the RTZ pulse 391 ps longer than half a period at slow_cold (CI rehearsal of commit be550ff), and a cycle cost 102,000 to 139,000 MOS device iterations. Attempt: the enable makes the shorts' gates itself, so that they never overlap the transmission gates, with a 32 um short (267 devices), and the whole-circuit decks set chgtol to 1e-13. On schematic runs of commit 15d7a24 with the change applied, before the present loop, dac_taps at reltol 1e-4 read -16, 0 and -6 ps against half a period at tt, slow_cold and fast_hot, the dc transfer runs at slow_cold read 0.3125% FS at -0.8 and 0.8 FS, and 294-cycle dc transfer runs took 326 to 364 iterations a cycle (87,100 to 97,300 device iterations). On commit dc12d12 with the change applied, two dc transfer runs at tt (-0.8 and 0.8 FS) met every row by plain Newton, and dac_taps kept its signs and a hold margin of 264 ps at fast_hot. Cause of not merging: the model bench's DAC block deck at slow_cold then reached its operating point only by gmin stepping, which the bench refuses, so rtz_pulse and the model rows at slow_cold gave no value. The deck's first guess lacks the new enable's stack node and the tap flip-flops' inner nodes. Status: open; the change waits for that first guess and a model bench run at every corner.
 
