@@ -24,7 +24,7 @@ The input resistors and the FIR tap resistors are drawn as one common-centroid a
 
 ## Results
 
-The table gives the worst value of each row at each corner from the CI rehearsal of commit be550ff on a clean clone, before the control logic ran in the whole-circuit benches. A clean-clone `.ci/run` of commit b888341 (CI=true, an empty HOME, 8 cores) had not finished its modulator run when this was written; its dc transfer runs give the offsets of the datasheet. Transistor rows run on the schematic leaf cells with the kit's junction areas and estimated wire loads, on the extracted netlists of the drawn OTA1 and DAC core wherever a bench instantiates them, and, from commit b888341 on, with the control logic through d_cosim in every whole-circuit bench. Model rows come from the real-number model, whose parameters the same bench measures at the same corner on those netlists (model bench: integrators, switch cells with the extracted core, comparator and .noise). Mismatch rows run 8 samples at tt, and supply_current, function_tt and the logic and flow rows run at tt alone. The drawn cells passed their own configurations in the run of commit b888341 (`signoff/dac_core.toml` and `signoff/ota1.toml`: SIGNOFF PASS, DRC and LVS clean, and the planted layout fault of the DAC core caught).
+The table gives the worst value of each row at each corner from the CI rehearsal of commit be550ff on a clean clone, before the control logic ran in the whole-circuit benches. A clean-clone `.ci/run` of commit b888341 (CI=true, an empty HOME, 8 cores) ended with SIGNOFF FAIL after 88 minutes, because its start-up run at slow_cold stopped with "timestep too small" (open items startup and ovl_startup, design notes); its dc transfer runs give the offsets of the datasheet, and every other row printed the values listed in the open items or met its limit. Transistor rows run on the schematic leaf cells with the kit's junction areas and estimated wire loads, on the extracted netlists of the drawn OTA1 and DAC core wherever a bench instantiates them, and, from commit b888341 on, with the control logic through d_cosim in every whole-circuit bench. Model rows come from the real-number model, whose parameters the same bench measures at the same corner on those netlists (model bench: integrators, switch cells with the extracted core, comparator and .noise). Mismatch rows run 8 samples at tt, and supply_current, function_tt and the logic and flow rows run at tt alone. The drawn cells passed their own configurations in the run of commit b888341 (`signoff/dac_core.toml` and `signoff/ota1.toml`: SIGNOFF PASS, DRC and LVS clean, and the planted layout fault of the DAC core caught).
 
 The model agrees with the transistors on the state-corrected bitstream mean at -0.8 FS within 0.27% FS at every corner (agreement bench of the run of commit b888341), and carries the DAC's pulse charge. The DAC is about 1.5% stronger at slow_cold than at tt, because the return-to-zero pulse comes out 0.39 ns longer than half a period there (row rtz_pulse, open). Four transistor records of the modulator at tt with the sine at four phases read 67.1 dB from their summed powers, and the model 66.6 dB over 16 seeds of the same records (`make sndr-tt` on commit 1ad7136, schematic leaves with the extracted OTA1 and DAC core, the logic through d_cosim). Every open item is listed in `signoff/pending`.
 
@@ -100,7 +100,7 @@ The flow needs ngspice, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilo
 
 The cost of a whole-circuit run is counted as MOS devices times Newton iterations a clock cycle, which does not depend on the machine; the plan's budget is 60,000. The modulator has 257 MOS devices, 74 rppd units in the DAC core and 2 fF to 2 pF of extracted wiring in the drawn cells, and the top cell adds the logic's d_cosim device and 24 MOS devices in the kit latch and buffer at its outputs. The benches integrate with gear at reltol 1e-3 and a 2 ns step ceiling, and every deck with the logic sets xtrtol to 7, because ngspice lowers trtol to 1 for a circuit that holds an XSPICE device. The dc transfer runs of the two-core rehearsal of commit 1ad7136 (304 cycles, schematic leaves with the extracted OTA1 and DAC core) took 418 to 523 Newton iterations a cycle at tt (118,000 to 147,000 device iterations) and 461 to 551 at slow_cold (130,000 to 155,000), about twice the budget, and 1.4 to 2.0 s a cycle on this project's 8-core machine with other simulations on the remaining cores. A profile of the time steps places the cost on the clock edges and on tap 0's data edge (design notes).
 
-A clean-clone `.ci/run` of commit b888341 with CI=true and an empty HOME had not finished after 83 minutes on this project's 8-core machine, with a two-core rehearsal of commit 1ad7136 beside it for its first 62 minutes, because its modulator run, started first, was still going. That rehearsal, pinned to two cores, had finished make test, both drawn-cell configurations, the 2,113-cycle modulator run (3,525 s) and the 31 dc transfer runs after 144 minutes, when it was stopped. On this machine a whole-circuit cycle takes 1.4 to 2.3 s, where the plan's measurement of commit d268610, 82 minutes pinned to two cores, rests on about 0.68 s, so neither the 30-minute aim on 8 cores nor the 100 minutes on two cores is shown for the present tree (open item ci_time).
+A clean-clone `.ci/run` of commit b888341 with CI=true and an empty HOME took 88 minutes on this project's 8-core machine, with a two-core rehearsal of commit 1ad7136 beside it for its first 62 minutes; the 2,113-cycle modulator run, started first, was the tail. That rehearsal, pinned to two cores, had finished make test, both drawn-cell configurations, the 2,113-cycle modulator run (3,525 s) and the 31 dc transfer runs after 144 minutes, when it was stopped. On this machine a whole-circuit cycle takes 1.4 to 2.3 s, where the plan's measurement of commit d268610, 82 minutes pinned to two cores, rests on about 0.68 s, so neither the 30-minute aim on 8 cores nor the 100 minutes on two cores is shown for the present tree (open item ci_time).
 
 ## Files
 
