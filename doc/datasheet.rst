@@ -94,7 +94,7 @@ Operating conditions
 Results
 -------
 
-The corners are tt (1.2 V, 27 C, typical transistors and passives), slow_cold (ss, 1.08 V, -40 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 125 C, bcs resistors and capacitors). Each integrator's trim code is the one that the 27 C search picks for the corner's passives, as production test would. The table below gives the worst value of each row at each corner in the CI rehearsal of commit be550ff on a clean clone, before the control logic ran in the whole-circuit benches; the CI run of commit b888341 had not finished when this was written. Mismatch rows run 8 samples at tt, and supply_current, function_tt and the logic and flow rows run at tt alone.
+The corners are tt (1.2 V, 27 C, typical transistors and passives), slow_cold (ss, 1.08 V, -40 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 125 C, bcs resistors and capacitors). Each integrator's trim code is the one that the 27 C search picks for the corner's passives, as production test would. The table below gives the worst value of each row at each corner in the CI rehearsal of commit be550ff on a clean clone, before the control logic ran in the whole-circuit benches; the CI run of commit b888341 stopped at its start-up run at slow_cold (open items). Mismatch rows run 8 samples at tt, and supply_current, function_tt and the logic and flow rows run at tt alone.
 
 .. include:: results_table.rst
 
