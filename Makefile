@@ -147,6 +147,8 @@ stress: netlist layout deps model
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSS_CORNERS := ss_bcs_cold ff_low_hot ff_wcs_hot ss_wcs_hot
 CROSS_BENCHES := ota1_loop ota2_loop cmfb_loop ota_swing noise comparator dac_taps tap_sign rc
+# OTA1's cascodes have the least headroom at 1.08 V and 125 C, and less still at a high input common mode
+CROSS_OTA1_CORNERS := tt_low_hot ss_wcs_hot ff_bcs_low_hot
 
 crossings: netlist layout deps model
 	rm -rf build/crossings
@@ -155,6 +157,9 @@ crossings: netlist layout deps model
 	  echo "dctransfer --corner $$corner --at vin_fs=0.8 --samples 0 --out build/crossings/dctransfer-$$corner"; \
 	done > build/crossings.list
 	echo "dctransfer --corner slow_cold_cm055 --at vin_fs=0.8 --samples 0 --out build/crossings/dctransfer-slow_cold_cm055" >> build/crossings.list
+	for corner in $(CROSS_OTA1_CORNERS); do \
+	  echo "ota1_loop --corner $$corner --at vin_cm=0.6,0.65 --out build/crossings/ota1_loop_cm-$$corner"; \
+	done >> build/crossings.list
 	-xargs -P $(JOBS) -L 1 signoff sim sweeps/crossings.toml < build/crossings.list
 	python3 tools/sweep_report.py build/crossings "Crossing runs" gain_db pm_deg pm1_deg pm2_deg cm1_shift_mv cm2_shift_mv \
 	  x1_range_v x2_range_v inband_uv hold_margin_ps sign_errors error_pct x1_peak_v x2_peak_v op_method trim1_code trim2_code \

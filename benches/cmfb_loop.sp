@@ -18,20 +18,21 @@ common-mode feedback loops of both OTAs in the modulator network
 XMBN ib ib vss vss sg13_lv_nmos w=10u l=4u ng=2 m=1
 XMTAIL tail ib vss vss sg13_lv_nmos w=170u l=4u ng=34 m=1
 XMNB pb ib vss vss sg13_lv_nmos w=10u l=4u ng=2 m=1
-XMPB pb pb vdd vdd sg13_lv_pmos w=30u l=6u ng=3 m=1
-XMPC vc pb vdd vdd sg13_lv_pmos w=15u l=6u ng=2 m=1
-XMCD vc vc tail vss sg13_lv_nmos w=2u l=2u ng=1 m=1
+XMPB pb pb vdd vdd sg13_lv_pmos w=60u l=6u ng=6 m=1
+XMPC vc pb vdd vdd sg13_lv_pmos w=30u l=6u ng=4 m=1
+XMCD vc vc vcs vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+XRCD vcs tail vss rppd w=1e-6 l=40e-6 m=1 b=0
 XM1P ap inp tail vss sg13_lv_nmos w=200u l=1u ng=20 m=1
 XM3P o1p vc ap vss sg13_lv_nmos w=100u l=0.5u ng=10 m=1
-XM4P o1p pb vdd vdd sg13_lv_pmos w=180u l=6u ng=18 m=1
+XM4P o1p pb vdd vdd sg13_lv_pmos w=360u l=6u ng=36 m=1
 XM1N an inn tail vss sg13_lv_nmos w=200u l=1u ng=20 m=1
 XM3N o1n vc an vss sg13_lv_nmos w=100u l=0.5u ng=10 m=1
-XM4N o1n pb vdd vdd sg13_lv_pmos w=180u l=6u ng=18 m=1
-XM5P outp o1p vdd vdd sg13_lv_pmos w=200u l=0.3u ng=20 m=1
+XM4N o1n pb vdd vdd sg13_lv_pmos w=360u l=6u ng=36 m=1
+XM5P outp o1p vdd vdd sg13_lv_pmos w=400u l=0.3u ng=40 m=1
 XM6P outp ib vss vss sg13_lv_nmos w=200u l=4u ng=40 m=1
 XRZP o1p zp vss rppd w=1e-6 l=1.28e-6 m=1 b=0
 XCCP zp outp cap_cmim w=21e-6 l=21e-6 m=4
-XM5N outn o1n vdd vdd sg13_lv_pmos w=200u l=0.3u ng=20 m=1
+XM5N outn o1n vdd vdd sg13_lv_pmos w=400u l=0.3u ng=40 m=1
 XM6N outn ib vss vss sg13_lv_nmos w=200u l=4u ng=40 m=1
 XRZN o1n zn vss rppd w=1e-6 l=1.28e-6 m=1 b=0
 XCCN zn outn cap_cmim w=21e-6 l=21e-6 m=4
@@ -194,18 +195,18 @@ idrive2 s2n_b s2p_b dc 0
 * the OTAs' bias nodes start the solver near their working point, as in the whole-circuit benches,
 * because gmin and source stepping fail on those loops at slow_cold
 .param slow={max(0, (1.2 - vdd)/0.12)}
-.nodeset v(xota1_a.tail)={0.30-0.07*slow} v(xota1_a.vc)={0.81-0.05*slow} v(xota1_a.pb)={0.53-0.14*slow} v(xota1_a.ap)={0.47-0.12*slow}
-.nodeset v(xota1_a.an)={0.47-0.12*slow} v(xota1_a.ctail)={0.30-0.07*slow} v(xota1_a.cmc)={0.61-0.16*slow} v(xota1_a.cmd)={0.59-0.15*slow}
+.nodeset v(xota1_a.tail)={0.31-0.07*slow} v(xota1_a.vc)={0.81-0.01*slow} v(xota1_a.vcs)={0.42-0.08*slow} v(xota1_a.pb)={0.63-0.16*slow} v(xota1_a.ap)={0.47-0.09*slow}
+.nodeset v(xota1_a.an)={0.47-0.09*slow} v(xota1_a.ctail)={0.29-0.07*slow} v(xota1_a.cmc)={0.62-0.16*slow} v(xota1_a.cmd)={0.59-0.15*slow}
 .nodeset v(xota2_a.tail)={0.28-0.06*slow} v(xota2_a.vc)={0.81-0.04*slow} v(xota2_a.pb)={0.45-0.12*slow} v(xota2_a.ap)={0.46-0.11*slow}
 .nodeset v(xota2_a.an)={0.46-0.11*slow} v(xota2_a.ctail)={0.29-0.07*slow} v(xota2_a.cmc)={0.69-0.17*slow} v(xota2_a.cmd)={0.67-0.16*slow}
-.nodeset v(xota1_a.o1p)={0.71-0.19*slow} v(xota1_a.o1n)={0.71-0.19*slow} v(xota1_a.zp)={0.71-0.19*slow} v(xota1_a.zn)={0.71-0.19*slow}
+.nodeset v(xota1_a.o1p)={0.76-0.19*slow} v(xota1_a.o1n)={0.76-0.19*slow} v(xota1_a.zp)={0.76-0.19*slow} v(xota1_a.zn)={0.76-0.19*slow}
 .nodeset v(xota2_a.o1p)={0.71-0.19*slow} v(xota2_a.o1n)={0.71-0.19*slow} v(xota2_a.zp)={0.71-0.19*slow} v(xota2_a.zn)={0.71-0.19*slow}
 .nodeset v(x1p_a)=0.6 v(x1n_a)=0.6 v(x2p_a)=0.6 v(x2n_a)=0.6 v(s1p_a)=0.6 v(s1n_a)=0.6 v(s2p_a)=0.6 v(s2n_a)=0.6
-.nodeset v(xint1_b.xota.tail)={0.30-0.07*slow} v(xint1_b.xota.vc)={0.81-0.05*slow} v(xint1_b.xota.pb)={0.53-0.14*slow} v(xint1_b.xota.ap)={0.47-0.12*slow}
-.nodeset v(xint1_b.xota.an)={0.47-0.12*slow} v(xint1_b.xota.ctail)={0.30-0.07*slow} v(xint1_b.xota.cmc)={0.61-0.16*slow} v(xint1_b.xota.cmd)={0.59-0.15*slow}
+.nodeset v(xint1_b.xota.tail)={0.31-0.07*slow} v(xint1_b.xota.vc)={0.81-0.01*slow} v(xint1_b.xota.vcs)={0.42-0.08*slow} v(xint1_b.xota.pb)={0.63-0.16*slow} v(xint1_b.xota.ap)={0.47-0.09*slow}
+.nodeset v(xint1_b.xota.an)={0.47-0.09*slow} v(xint1_b.xota.ctail)={0.29-0.07*slow} v(xint1_b.xota.cmc)={0.62-0.16*slow} v(xint1_b.xota.cmd)={0.59-0.15*slow}
 .nodeset v(xint2_b.xota.tail)={0.28-0.06*slow} v(xint2_b.xota.vc)={0.81-0.04*slow} v(xint2_b.xota.pb)={0.45-0.12*slow} v(xint2_b.xota.ap)={0.46-0.11*slow}
 .nodeset v(xint2_b.xota.an)={0.46-0.11*slow} v(xint2_b.xota.ctail)={0.29-0.07*slow} v(xint2_b.xota.cmc)={0.69-0.17*slow} v(xint2_b.xota.cmd)={0.67-0.16*slow}
-.nodeset v(xint1_b.xota.o1p)={0.71-0.19*slow} v(xint1_b.xota.o1n)={0.71-0.19*slow} v(xint1_b.xota.zp)={0.71-0.19*slow} v(xint1_b.xota.zn)={0.71-0.19*slow}
+.nodeset v(xint1_b.xota.o1p)={0.76-0.19*slow} v(xint1_b.xota.o1n)={0.76-0.19*slow} v(xint1_b.xota.zp)={0.76-0.19*slow} v(xint1_b.xota.zn)={0.76-0.19*slow}
 .nodeset v(xint2_b.xota.o1p)={0.71-0.19*slow} v(xint2_b.xota.o1n)={0.71-0.19*slow} v(xint2_b.xota.zp)={0.71-0.19*slow} v(xint2_b.xota.zn)={0.71-0.19*slow}
 .nodeset v(x1p_b)=0.6 v(x1n_b)=0.6 v(x2p_b)=0.6 v(x2n_b)=0.6 v(s1p_b)=0.6 v(s1n_b)=0.6 v(s2p_b)=0.6 v(s2n_b)=0.6
 

@@ -8,7 +8,7 @@ first OTA, loop gain in its integrator
 .include ../spice/loop.spice
 .include ../spice/trim.spice
 .include ../spice/integrator.spice
-.param vac=1 iac=0
+.param vac=1 iac=0 vin_cm=0.6
 
 * supply, references and bias
 vsupply vdd 0 {vdd}
@@ -41,9 +41,9 @@ vt20b t20b 0 {vdd-vdd*(trim2_code-2*floor(trim2_code/2))}
 vt21b t21b 0 {vdd-vdd*(floor(trim2_code/2)-2*floor(trim2_code/4))}
 vt22b t22b 0 {vdd-vdd*floor(trim2_code/4)}
 
-* input at 0.6 V through 50 ohm
-vinp inp_s 0 0.6
-vinn inn_s 0 0.6
+* input through 50 ohm
+vinp inp_s 0 {vin_cm}
+vinn inn_s 0 {vin_cm}
 rinp inp_s inp 50
 rinn inn_s inn 50
 
@@ -84,16 +84,16 @@ xquant vdd 0 clk x2p x2n q qb rst comparator
 * the transient fallback finds it; the OTA bias nodes follow the supply from tt to slow_cold
 .param slow={max(0, (1.2 - vdd)/0.12)}
 .nodeset v(clk)=0 v(g1n)=0.60 v(g1p)=0.60 v(ib1)={0.42+0.05*slow} v(ib2)={0.37+0.05*slow} v(ibias)={0.36+0.05*slow}
-.nodeset v(inn)=0.60 v(inp)=0.60 v(q)={vdd} v(qb)=0 v(rst)=0 v(rstb)={vdd}
+.nodeset v(inn)={vin_cm} v(inp)={vin_cm} v(q)={vdd} v(qb)=0 v(rst)=0 v(rstb)={vdd}
 .nodeset v(s1n)=0.60 v(s1p)=0.60 v(s2n)=0.59 v(s2p)=0.59 v(sw0)=0.59 v(sw1)=0.59
 .nodeset v(sw2)=0.59 v(sw3)=0.59 v(vcm)=0.60 v(vrefn)=0.20 v(vrefp)=1.00 v(x1n)=0.59
 .nodeset v(x1p)=0.59 v(x2n)=0.59 v(x2p)=0.59
 .nodeset v(xint2.xota.tail)={0.28-0.06*slow} v(xint2.xota.vc)={0.81-0.04*slow} v(xint2.xota.pb)={0.45-0.12*slow} v(xint2.xota.ap)={0.46-0.11*slow}
 .nodeset v(xint2.xota.an)={0.46-0.11*slow} v(xint2.xota.ctail)={0.29-0.07*slow} v(xint2.xota.cmc)={0.69-0.17*slow} v(xint2.xota.cmd)={0.67-0.16*slow}
 .nodeset v(xint2.xota.o1p)={0.71-0.19*slow} v(xint2.xota.o1n)={0.71-0.19*slow} v(xint2.xota.zp)={0.71-0.19*slow} v(xint2.xota.zn)={0.71-0.19*slow}
-.nodeset v(xota1.tail)={0.3-0.07*slow} v(xota1.vc)={0.81-0.05*slow} v(xota1.pb)={0.53-0.14*slow} v(xota1.ap)={0.47-0.12*slow}
-.nodeset v(xota1.an)={0.47-0.12*slow} v(xota1.ctail)={0.3-0.07*slow} v(xota1.cmc)={0.61-0.16*slow} v(xota1.cmd)={0.59-0.15*slow}
-.nodeset v(xota1.o1p)={0.71-0.19*slow} v(xota1.o1n)={0.71-0.19*slow} v(xota1.zp)={0.71-0.19*slow} v(xota1.zn)={0.71-0.19*slow}
+.nodeset v(xota1.tail)={0.31-0.07*slow} v(xota1.vc)={0.81-0.01*slow} v(xota1.vcs)={0.42-0.08*slow} v(xota1.pb)={0.63-0.16*slow} v(xota1.ap)={0.47-0.09*slow}
+.nodeset v(xota1.an)={0.47-0.09*slow} v(xota1.ctail)={0.29-0.07*slow} v(xota1.cmc)={0.62-0.16*slow} v(xota1.cmd)={0.59-0.15*slow}
+.nodeset v(xota1.o1p)={0.76-0.19*slow} v(xota1.o1n)={0.76-0.19*slow} v(xota1.zp)={0.76-0.19*slow} v(xota1.zn)={0.76-0.19*slow}
 
 .control
 set num_threads=1

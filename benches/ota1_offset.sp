@@ -28,8 +28,8 @@ xr12n outn sum 0 rppd w=1e-6 l={r12_l} m=1 b=0
 * plain Newton loses this OTA from a cold start and gmin stepping can land on the state with both
 * outputs at ground, so the operating point starts near the balanced one, with the pmos nodes following vdd
 .nodeset v(outp)=0.59 v(outn)=0.59 v(sp)=0.6 v(sn)=0.6 v(xdut.sense)=0.59
-+ v(xdut.o1p)={vdd-0.52} v(xdut.o1n)={vdd-0.52} v(xdut.zp)={vdd-0.52} v(xdut.zn)={vdd-0.52}
-+ v(xdut.pb)={vdd-0.68} v(xdut.cmc)={vdd-0.6} v(xdut.cmd)={vdd-0.6} v(xdut.vc)=0.8
++ v(xdut.o1p)={vdd-0.45} v(xdut.o1n)={vdd-0.45} v(xdut.zp)={vdd-0.45} v(xdut.zn)={vdd-0.45}
++ v(xdut.pb)={vdd-0.57} v(xdut.cmc)={vdd-0.6} v(xdut.cmd)={vdd-0.6} v(xdut.vc)=0.81 v(xdut.vcs)=0.42
 + v(xdut.tail)=0.27 v(xdut.ap)=0.42 v(xdut.an)=0.42 v(xdut.ctail)=0.25 v(ib)=0.43
 
 .control

@@ -88,9 +88,9 @@ xquant vdd 0 clk x2p x2n q qb rst comparator
 .nodeset v(s1n)=0.60 v(s1p)=0.60 v(s2n)=0.59 v(s2p)=0.59 v(sw0)=0.59 v(sw1)=0.59
 .nodeset v(sw2)=0.59 v(sw3)=0.59 v(vcm)=0.60 v(vrefn)=0.20 v(vrefp)=1.00 v(x1n)=0.59
 .nodeset v(x1p)=0.59 v(x2n)=0.59 v(x2p)=0.59
-.nodeset v(xint1.xota.tail)={0.3-0.07*slow} v(xint1.xota.vc)={0.81-0.05*slow} v(xint1.xota.pb)={0.53-0.14*slow} v(xint1.xota.ap)={0.47-0.12*slow}
-.nodeset v(xint1.xota.an)={0.47-0.12*slow} v(xint1.xota.ctail)={0.3-0.07*slow} v(xint1.xota.cmc)={0.61-0.16*slow} v(xint1.xota.cmd)={0.59-0.15*slow}
-.nodeset v(xint1.xota.o1p)={0.71-0.19*slow} v(xint1.xota.o1n)={0.71-0.19*slow} v(xint1.xota.zp)={0.71-0.19*slow} v(xint1.xota.zn)={0.71-0.19*slow}
+.nodeset v(xint1.xota.tail)={0.31-0.07*slow} v(xint1.xota.vc)={0.81-0.01*slow} v(xint1.xota.vcs)={0.42-0.08*slow} v(xint1.xota.pb)={0.63-0.16*slow} v(xint1.xota.ap)={0.47-0.09*slow}
+.nodeset v(xint1.xota.an)={0.47-0.09*slow} v(xint1.xota.ctail)={0.29-0.07*slow} v(xint1.xota.cmc)={0.62-0.16*slow} v(xint1.xota.cmd)={0.59-0.15*slow}
+.nodeset v(xint1.xota.o1p)={0.76-0.19*slow} v(xint1.xota.o1n)={0.76-0.19*slow} v(xint1.xota.zp)={0.76-0.19*slow} v(xint1.xota.zn)={0.76-0.19*slow}
 .nodeset v(xota2.tail)={0.28-0.06*slow} v(xota2.vc)={0.81-0.04*slow} v(xota2.pb)={0.45-0.12*slow} v(xota2.ap)={0.46-0.11*slow}
 .nodeset v(xota2.an)={0.46-0.11*slow} v(xota2.ctail)={0.29-0.07*slow} v(xota2.cmc)={0.69-0.17*slow} v(xota2.cmd)={0.67-0.16*slow}
 .nodeset v(xota2.o1p)={0.71-0.19*slow} v(xota2.o1n)={0.71-0.19*slow} v(xota2.zp)={0.71-0.19*slow} v(xota2.zn)={0.71-0.19*slow}

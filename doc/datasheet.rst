@@ -287,4 +287,4 @@ Control logic
 Open items
 ----------
 
-Every item that is not met or not built is listed in ``signoff/pending`` and printed by CI. At this release they are: the RTZ pulse at slow_cold (row rtz_pulse, met by a non-overlapping short that was not merged because it raised the simulation cost by a fifth); the simulation cost per cycle and the CI time; OTA1's gain and the integrators' linear range at the crossings of 1.08 V and 125 C; and the rerun of the stress case that once stopped, which has not been made on the circuit with the logic in the decks.
+Every item that is not met or not built is listed in ``signoff/pending`` and printed by CI. At this release they are: the RTZ pulse at slow_cold (row rtz_pulse, met by a non-overlapping short that was not merged because it raised the simulation cost by a fifth); the simulation cost per cycle and the CI time; the second integrator's linear range at the crossings of 1.08 V and 125 C; and the rerun of the stress case that once stopped, which has not been made on the circuit with the logic in the decks.

@@ -27,6 +27,9 @@ Gain of 45.7 dB and negative CMFB margin at ss, 1.08 V, 125 C
 Trim range too narrow for wcs passives
    Symptom: with C0 of 23.75 and 8 pF the lowest code left integrator 2 at 1.051 of its nominal RC at 27 C with wcs passives, past the 5% row. Cause: the OTA's finite unity-gain frequency against the conductance at the summing node takes 3.6% (integrator 1) and 8.8% (integrator 2) off the ramp slope, which a run with an ideal amplifier confirmed (0.932 of nominal at code 2, as drawn). Fix: C0 of 22.3 and 7.18 pF, so that code 3.5 meets the nominal RC at tt and the 8 codes cover wcs and bcs with about 1% to spare.
 
+OTA1 gain at 1.08 V and 125 C
+   Symptom: with the extracted OTA1 in its integrator loop, the gain fell to 58.3 to 59.2 dB at 1.08 V and 125 C with an input common mode of 0.65 V (ff with bcs passives, tt, ss with wcs passives), and lost about 1.2 dB for each 50 mV of input common mode. Cause: the first-stage cascodes kept only 72 to 86 mV between drain and source and worked in triode. Their drains sit one vsg of the second-stage PMOS below vdd, and the diode on the tail gave the input pair 0.20 V of drain voltage when hot against 0.12 V cold, because its vgs, in strong inversion, fell more slowly with temperature than the cascodes'. Fix: the bias diode runs at twice the cascodes' current density on a 10 kohm rppd above the tail, so the input pair keeps 0.15 to 0.19 V at every corner; the second-stage PMOS is twice as wide (400 um), which lifts the first-stage output by about 55 mV, and the loads are twice as wide (360 um) so that they stay saturated below that lower vsg. The gain now reads 67.0 dB or more at those crossings over 0.55 to 0.65 V of input common mode, and the phase margin at fast_hot rose from 56.9 to 57.9 degrees (extracted OTA1).
+
 Comparator
 ----------
 
@@ -115,7 +118,7 @@ Two-core rehearsal on this project's machine
    Symptom: a clean-clone .ci/run of commit 1ad7136 pinned to two cores (taskset -c 0,1, CI=true, empty HOME) was stopped after 82 minutes, with make test, both drawn-cell configurations (SIGNOFF PASS), the 2,113-cycle modulator run and 11 of the 31 dc transfer runs done. The modulator run took 3,525 s, 1.61 s a cycle, and the dc transfer runs 415 to 709 s, 1.4 to 2.3 s a cycle, where the plan's measurement of commit d268610 gives about 200 s for a dc transfer run and 20 minutes for the modulator run on the machine of that measurement. Cause: the speed of this machine, not the load beside the run. The last dc transfer run (fast_hot, -0.8 FS) ran with the other six cores idle and still took 483 s, The Newton iterations a cycle (418 to 551) are close to those of commit d268610 (399 to 478), and the logic's latch and buffer add about 10% to the time of an iteration. At this rate the whole run needs about 200 minutes pinned to two cores here. Status: open under ci_time; the figure that decides the 100 minutes is a two-core run on the machine of the plan's measurement.
 
 Start-up stop at slow_cold with the logic in the deck
-   Symptom: in the CI run of commit b888341 the start-up run at slow_cold stopped with "timestep too small" at 1.397 us after the supply ramp, ngspice naming no node; tt and fast_hot completed, and the same deck at slow_cold completed (1.81 us) on the circuit with the non-overlapping short. Cause: not traced yet. Status: open, listed under startup and ovl_startup.
+   Symptom: in the CI run of commit b888341 the start-up run at slow_cold stopped with "timestep too small" at 1.397 us after the supply ramp, ngspice naming no node; tt and fast_hot completed, and the same deck at slow_cold completed (1.81 us) on the circuit with the non-overlapping short. Cause: not traced. Status: with OTA1's wider second stage and loads and its new cascode bias (entry on OTA1 gain at 1.08 V and 125 C) the same deck at slow_cold completes by itself (1.81 us, no ovl event), so the rows are no longer listed; a stop that only moved with the circuit can come back, and the stress target keeps looking for such stops.
 
 Non-overlapping short and a charge tolerance, not merged
    Symptom: the model bench read the RTZ pulse 391 ps longer than half a period at slow_cold (CI rehearsal of commit be550ff), and a cycle cost 102,000 to 139,000 MOS device iterations. Attempt: the enable makes the shorts' gates itself, so that they never overlap the transmission gates, with a 32 um short (267 devices), and the whole-circuit decks set chgtol to 1e-13. On schematic runs of commit 15d7a24 with the change applied, before the present loop, dac_taps at reltol 1e-4 read -16, 0 and -6 ps against half a period at tt, slow_cold and fast_hot, the dc transfer runs at slow_cold read 0.3125% FS at -0.8 and 0.8 FS, and 294-cycle dc transfer runs took 326 to 364 iterations a cycle (87,100 to 97,300 device iterations). On commit dc12d12 with the change applied, two dc transfer runs at tt (-0.8 and 0.8 FS) met every row by plain Newton, and dac_taps kept its signs and a hold margin of 264 ps at fast_hot. Cause of not merging: the model bench's DAC block deck at slow_cold then reached its operating point only by gmin stepping, which the bench refuses, so rtz_pulse and the model rows at slow_cold gave no value. The deck's first guess lacks the new enable's stack node and the tap flip-flops' inner nodes. Status: open; the change waits for that first guess and a model bench run at every corner.
@@ -129,7 +132,7 @@ Second operating point without the node shunts
    Symptom: the whole circuit without the 1 Gohm shunts of rshunt (make no-rshunt, 0.4 FS, 64 cycles after 32 of settling, commit 1ad7136) reached its operating point at slow_cold only by source stepping, after dynamic and true gmin stepping had failed; tt and fast_hot solved by Newton. Cause: an operating-point analysis of the same deck found a second DC solution, with both integrators' outputs within 3 mV of ground, OTA1's first-stage outputs at 0.97 V and its common-mode loop saturated. The shared reset state guesses the OTAs' inner nodes but not the bias mirrors (ibias, ib1 and ib2), which then start at 0 V, and the shunts had been enough to steer Newton away from the second solution. No node without a DC path was found, since every node solved with the shunts removed. Fix: the no-rshunt deck guesses the three bias nodes (0.36, 0.42 and 0.37 V at tt, 0.06, 0.03 and 0.05 V higher at slow_cold), and its runs at the three corners (commit 9572643, schematic leaves with the extracted OTA1 and DAC core) then solved by plain Newton, with a fraction of ones of 0.701, 0.691 and 0.702 against 0.70 for the input and no ovl. The start-up bench, which ramps the supply from zero, settles at every corner, so power-up does not end in the second solution. Status: the shared reset state of the CI decks has not taken the same guess yet; it changes the first guess of every CI deck and waits for a CI run.
 
 Crossing runs
-   Symptom: run with make crossings (the crossing table, commit 309b312), each block's shortest bench at ss with bcs passives (1.08 V, -40 C), ff at 1.08 V and 125 C, ff with wcs passives (1.32 V, 125 C) and ss with wcs passives (1.08 V, 125 C), and dctransfer at 0.8 FS at each of them and at slow_cold with 0.55 V of input common mode. Every dc transfer run completed within 1.1% FS, every trim search met its limits (at most 3.1% at 27 C and 6.9% over temperature), and every tap bench kept its signs and hold margin. The first run of the target (commit a9d9f25) also missed OTA1's common-mode loop margin (42.5 and 44.5 degrees at the two ss crossings, now 56.0 and 56.8 with the 16 um sense capacitors) and found no operating point for the OTA2 loop bench at ss with bcs passives (now found by Newton from the bench's nodesets). Still missed: OTA1's gain at ff, 1.08 V and 125 C (59.6 dB) and the integrators' linear range at 1.08 V and 125 C (0.65 to 0.70 V against the 0.8 V row, with dc transfer peaks of 0.41 to 0.44 V there). Status: open, listed. At ss with bcs passives and -40 C the dc transfer run at 0.8 FS peaks at 0.795 V on x2, inside that corner's 0.85 V range but close to the 0.8 V row. At the hot crossings some block benches still need gmin or source stepping, because their nodesets follow the supply and not the process.
+   Symptom: run with make crossings (the crossing table, commit 309b312), each block's shortest bench at ss with bcs passives (1.08 V, -40 C), ff at 1.08 V and 125 C, ff with wcs passives (1.32 V, 125 C) and ss with wcs passives (1.08 V, 125 C), and dctransfer at 0.8 FS at each of them and at slow_cold with 0.55 V of input common mode. Every dc transfer run completed within 1.1% FS, every trim search met its limits (at most 3.1% at 27 C and 6.9% over temperature), and every tap bench kept its signs and hold margin. The first run of the target (commit a9d9f25) also missed OTA1's common-mode loop margin (42.5 and 44.5 degrees at the two ss crossings, now 56.0 and 56.8 with the 16 um sense capacitors) and found no operating point for the OTA2 loop bench at ss with bcs passives (now found by Newton from the bench's nodesets). Still missed: OTA1's gain at ff, 1.08 V and 125 C (59.6 dB), mended as in the entry on OTA1 gain at 1.08 V and 125 C, and the integrators' linear range at 1.08 V and 125 C (0.65 to 0.70 V against the 0.8 V row, with dc transfer peaks of 0.41 to 0.44 V there), which that change raised to 0.81 V for the first integrator. Status: the second integrator's range is open, listed. At ss with bcs passives and -40 C the dc transfer run at 0.8 FS peaks at 0.795 V on x2, inside that corner's 0.85 V range but close to the 0.8 V row. At the hot crossings some block benches still need gmin or source stepping, because their nodesets follow the supply and not the process.
 
 Trim search read the RC products slow
    Symptom: the rc bench chose code 3 at tt and 27 C, and then measured integrator 2 at 6% below nominal, although the search had seen it 2.6% below. Cause: the search fed the eight copies of each integrator from one 50 ohm source resistor, whose drop made them read 2.4% (integrator 1) and 4% (integrator 2) slow; the run at the corner had one copy. Fix: every copy has a source resistor of its own.

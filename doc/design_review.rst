@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who saw only the specification and the plan, and a second reading added cases S1 to S3. Each of those cases was worked through by hand or with a behavioural loop. Cases F1 to F6 come from a review of the first transistor-level cut, read from its netlists and from the logs of a full sign-off run. Case F7 comes from the sign-off report of a CI run of the converging circuit (commit 77143fb). Cases G1 to G6 come from a review of commit 057eef6, its clean-clone CI runs and runs of the loop script, and cases M1 to M5 from a review of the plan's section on the model, the control logic and CI on two cores, worked with the loop script. The last column says whether the covering test or run has been made on the circuit.
+The plan was reviewed before design by reviewers who saw only the specification and the plan, and a second reading added cases S1 to S3. Each of those cases was worked through by hand or with a behavioural loop. Cases F1 to F6 come from a review of the first transistor-level cut, read from its netlists and from the logs of a full sign-off run. Case F7 comes from the sign-off report of a CI run of the converging circuit (commit 77143fb). Cases G1 to G6 come from a review of commit 057eef6, its clean-clone CI runs and runs of the loop script, and cases M1 to M5 from a review of the plan's section on the model, the control logic and CI on two cores, worked with the loop script. Case C1 comes from OTA1 loop runs at the crossings of supply and temperature. The last column says whether the covering test or run has been made on the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -211,3 +211,9 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - The agreement bench runs 32 + 256 cycles and compares state-corrected means.
      - model_agreement
      - yes, every corner
+   * - C1
+     - At 1.08 V, 125 C and 0.65 V input common mode, OTA1's cascodes work in triode and its gain falls to 58.3 dB.
+     - serious
+     - Cascode bias diode on an rppd, wider second stage and loads.
+     - ota1_loop crossing runs
+     - yes, extracted OTA1

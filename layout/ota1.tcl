@@ -14,7 +14,7 @@ set trunk_width 1.0
 set trunk_pitch 2.0
 set device_gap 2.0
 
-set trunk_order {sense zp outp vss outn zn o1p vdd o1n cmc cmd vcm ctail tail ap an inp inn vc pb ib}
+set trunk_order {sense zp outp vss outn zn o1p vdd o1n cmc cmd vcm ctail tail ap an inp inn vc vcs pb ib}
 
 drc off
 load ota1
@@ -237,7 +237,7 @@ mosrow nmos [list \
     {xm3n_a sg13_lv_nmos 10 0.5 5 o1n an vc} \
     {xmc1 sg13_lv_nmos 10 1 2 cmc ctail sense} \
     {xmc2 sg13_lv_nmos 10 1 2 cmd ctail vcm} \
-    {xmcd sg13_lv_nmos 2 2 1 vc tail vc}]
+    {xmcd sg13_lv_nmos 4 0.5 1 vc vcs vc}]
 mosrow nmos [list \
     [list xdn9 {*}$dummy_n1] \
     {xm1n_c sg13_lv_nmos 10 1 5 an tail inn} \
@@ -248,25 +248,37 @@ mosrow nmos [list \
     {xm3n_b sg13_lv_nmos 10 0.5 5 o1n an vc} \
     {xm3p_b sg13_lv_nmos 10 0.5 5 o1p ap vc}]
 
-# first-stage loads crossed over two rows with their bias diode
+# first-stage loads crossed over four rows with their bias diodes
 set dummy_p6 {sg13_lv_pmos 10 6 1 vdd vdd vdd}
 mosrow pmos [list \
     [list xdp1 {*}$dummy_p6] \
     {xm4p_a sg13_lv_pmos 10 6 9 o1p vdd pb} \
     {xm4n_a sg13_lv_pmos 10 6 9 o1n vdd pb} \
-    {xmpb sg13_lv_pmos 10 6 3 pb vdd pb} \
+    {xmpb_a sg13_lv_pmos 10 6 3 pb vdd pb} \
     [list xdp2 {*}$dummy_p6]]
 mosrow pmos [list \
     [list xdp3 {*}$dummy_p6] \
     {xm4n_b sg13_lv_pmos 10 6 9 o1n vdd pb} \
     {xm4p_b sg13_lv_pmos 10 6 9 o1p vdd pb} \
-    {xmpc sg13_lv_pmos 7.5 6 2 vc vdd pb} \
+    {xmpc_a sg13_lv_pmos 7.5 6 2 vc vdd pb} \
     [list xdp4 {*}$dummy_p6]]
+mosrow pmos [list \
+    [list xdp5 {*}$dummy_p6] \
+    {xm4p_c sg13_lv_pmos 10 6 9 o1p vdd pb} \
+    {xm4n_c sg13_lv_pmos 10 6 9 o1n vdd pb} \
+    {xmpb_b sg13_lv_pmos 10 6 3 pb vdd pb} \
+    [list xdp6 {*}$dummy_p6]]
+mosrow pmos [list \
+    [list xdp7 {*}$dummy_p6] \
+    {xm4n_d sg13_lv_pmos 10 6 9 o1n vdd pb} \
+    {xm4p_d sg13_lv_pmos 10 6 9 o1p vdd pb} \
+    {xmpc_b sg13_lv_pmos 7.5 6 2 vc vdd pb} \
+    [list xdp8 {*}$dummy_p6]]
 
 # second stage and common-mode loads
 mosrow pmos [list \
-    {xm5p sg13_lv_pmos 10 0.3 20 outp vdd o1p} \
-    {xm5n sg13_lv_pmos 10 0.3 20 outn vdd o1n} \
+    {xm5p sg13_lv_pmos 10 0.3 40 outp vdd o1p} \
+    {xm5n sg13_lv_pmos 10 0.3 40 outn vdd o1n} \
     {xmcl1 sg13_lv_pmos 8 1 1 cmc vdd cmc} \
     {xmcl2 sg13_lv_pmos 8 1 1 cmd vdd cmd} \
     {xminj sg13_lv_pmos 4 1 8 tail vdd cmc}]
@@ -364,6 +376,7 @@ set column_y [expr {$column_y + 4.0}]
 resistor xrsn 43.22 9 outn sense 0.8
 resistor xrzp 1.28 1 o1p zp 0.8
 resistor xrzn 1.28 1 o1n zn 0.8
+resistor xrcd 20.0 2 vcs tail 0.8
 
 # trunks with the ports labelled on them
 set port_order {vdd vss ib vcm inp inn outp outn}

@@ -55,8 +55,8 @@ C {lab_pin.sym} 1420 -600 2 1 {name=l20 sig_type=std_logic lab=vss}
 T {20 uA into the pmos bias diode} 1490 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -600 0 0 {name=MPB
 l=6u
-w=30u
-ng=3
+w=60u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -68,8 +68,8 @@ C {lab_pin.sym} 2120 -600 2 1 {name=l24 sig_type=std_logic lab=vdd}
 T {pmos bias diode, 22 uA, same l and finger as the loads} 2190 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MPC
 l=6u
-w=15u
-ng=2
+w=30u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -78,20 +78,32 @@ C {lab_pin.sym} 20 -370 2 1 {name=l25 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 20 -430 2 1 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -400 0 0 {name=l27 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 -400 2 1 {name=l28 sig_type=std_logic lab=vdd}
-T {11 uA into the cascode bias diode; two fingers fit the 10 um load rows} 90 -420 0 0 0.2 0.2 {}
+T {11 uA into the cascode bias; four fingers of 7.5 um fit the load rows} 90 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -400 0 0 {name=MCD
-l=2u
-w=2u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 720 -430 2 1 {name=l29 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 720 -370 2 1 {name=l30 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 720 -370 2 1 {name=l30 sig_type=std_logic lab=vcs}
 C {lab_pin.sym} 680 -400 0 0 {name=l31 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 720 -400 2 1 {name=l32 sig_type=std_logic lab=vss}
-T {cascode bias on the tail node at 5 uA/um, so the input pair keeps 0.12 V of drain voltage at slow_cold and tracks the input common mode} 790 -420 0 0 0.2 0.2 {}
+T {cascode bias diode at twice the cascodes' current density, so its vgs follows theirs over temperature and vc tracks the input common mode} 790 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -400 0 0 {name=RCD
+w=1e-6
+l=40e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1400 -430 2 1 {name=l113 sig_type=std_logic lab=vcs}
+C {lab_pin.sym} 1400 -370 2 1 {name=l114 sig_type=std_logic lab=tail}
+T {0.11 V above the tail gives the input pair 0.15 to 0.19 V of drain voltage at every corner; the diode alone gave 0.12 V cold and 0.20 V hot} 1460 -420 0 0 0.2 0.2 {}
 T {first stage} 0 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=M1P
 l=1u
@@ -121,8 +133,8 @@ C {lab_pin.sym} 720 -150 2 1 {name=l40 sig_type=std_logic lab=vss}
 T {cascode; short, so the pole at the input drain stays near 700 MHz} 790 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -150 0 0 {name=M4P
 l=6u
-w=180u
-ng=18
+w=360u
+ng=36
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -131,7 +143,7 @@ C {lab_pin.sym} 1420 -120 2 1 {name=l41 sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 1420 -180 2 1 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 -150 0 0 {name=l43 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1420 -150 2 1 {name=l44 sig_type=std_logic lab=vdd}
-T {load, 150 uA; l=6u and 0.3 V of overdrive keep its gm near 0.3 gm1} 1490 -170 0 0 0.2 0.2 {}
+T {load, 130 uA; l=6u for flicker noise, and the width holds its saturation voltage near 0.25 V, below the vsg of M5 at 1.08 V and 125 C; gm about 0.4 gm1} 1490 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 50 0 0 {name=M1N
 l=1u
 w=200u
@@ -160,8 +172,8 @@ C {lab_pin.sym} 720 50 2 1 {name=l52 sig_type=std_logic lab=vss}
 T {cascode; short, so the pole at the input drain stays near 700 MHz} 790 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 50 0 0 {name=M4N
 l=6u
-w=180u
-ng=18
+w=360u
+ng=36
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -170,12 +182,12 @@ C {lab_pin.sym} 1420 80 2 1 {name=l53 sig_type=std_logic lab=o1n}
 C {lab_pin.sym} 1420 20 2 1 {name=l54 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 50 0 0 {name=l55 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1420 50 2 1 {name=l56 sig_type=std_logic lab=vdd}
-T {load, 150 uA; l=6u and 0.3 V of overdrive keep its gm near 0.3 gm1} 1490 30 0 0 0.2 0.2 {}
+T {load, 130 uA; l=6u for flicker noise, and the width holds its saturation voltage near 0.25 V, below the vsg of M5 at 1.08 V and 125 C; gm about 0.4 gm1} 1490 30 0 0 0.2 0.2 {}
 T {second stage and compensation} 0 320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 450 0 0 {name=M5P
 l=0.3u
-w=200u
-ng=20
+w=400u
+ng=40
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -184,7 +196,7 @@ C {lab_pin.sym} 20 480 2 1 {name=l57 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 420 2 1 {name=l58 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 450 0 0 {name=l59 sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 20 450 2 1 {name=l60 sig_type=std_logic lab=vdd}
-T {second stage, 450 uA; l=0.3u keeps its vsg low, so the cascode still has room at ss and 125 C} 90 430 0 0 0.2 0.2 {}
+T {second stage, 450 uA; short and wide for a low vsg, which lifts o1 and leaves the cascode its saturation voltage at 1.08 V and 125 C} 90 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 450 0 0 {name=M6P
 l=4u
 w=200u
@@ -222,8 +234,8 @@ C {lab_pin.sym} 2100 480 2 1 {name=l68 sig_type=std_logic lab=outp}
 T {Miller capacitor, 2.65 pF, 100 MHz in the integrator loop at fast_hot; four 21 um squares, since the generator stops at 30 um} 2160 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 650 0 0 {name=M5N
 l=0.3u
-w=200u
-ng=20
+w=400u
+ng=40
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -232,7 +244,7 @@ C {lab_pin.sym} 20 680 2 1 {name=l69 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 620 2 1 {name=l70 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 650 0 0 {name=l71 sig_type=std_logic lab=o1n}
 C {lab_pin.sym} 20 650 2 1 {name=l72 sig_type=std_logic lab=vdd}
-T {second stage, 450 uA; l=0.3u keeps its vsg low, so the cascode still has room at ss and 125 C} 90 630 0 0 0.2 0.2 {}
+T {second stage, 450 uA; short and wide for a low vsg, which lifts o1 and leaves the cascode its saturation voltage at 1.08 V and 125 C} 90 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 650 0 0 {name=M6N
 l=4u
 w=200u

@@ -90,9 +90,9 @@ xquant vdd 0 clk x2p x2n q qb rst comparator
 .nodeset v(xint2.xota.tail)={0.28-0.06*slow} v(xint2.xota.vc)={0.81-0.04*slow} v(xint2.xota.pb)={0.45-0.12*slow} v(xint2.xota.ap)={0.46-0.11*slow}
 .nodeset v(xint2.xota.an)={0.46-0.11*slow} v(xint2.xota.ctail)={0.29-0.07*slow} v(xint2.xota.cmc)={0.69-0.17*slow} v(xint2.xota.cmd)={0.67-0.16*slow}
 .nodeset v(xint2.xota.o1p)={0.71-0.19*slow} v(xint2.xota.o1n)={0.71-0.19*slow} v(xint2.xota.zp)={0.71-0.19*slow} v(xint2.xota.zn)={0.71-0.19*slow}
-.nodeset v(xota1.tail)={0.3-0.07*slow} v(xota1.vc)={0.81-0.05*slow} v(xota1.pb)={0.53-0.14*slow} v(xota1.ap)={0.47-0.12*slow}
-.nodeset v(xota1.an)={0.47-0.12*slow} v(xota1.ctail)={0.3-0.07*slow} v(xota1.cmc)={0.61-0.16*slow} v(xota1.cmd)={0.59-0.15*slow}
-.nodeset v(xota1.o1p)={0.71-0.19*slow} v(xota1.o1n)={0.71-0.19*slow} v(xota1.zp)={0.71-0.19*slow} v(xota1.zn)={0.71-0.19*slow}
+.nodeset v(xota1.tail)={0.31-0.07*slow} v(xota1.vc)={0.81-0.01*slow} v(xota1.vcs)={0.42-0.08*slow} v(xota1.pb)={0.63-0.16*slow} v(xota1.ap)={0.47-0.09*slow}
+.nodeset v(xota1.an)={0.47-0.09*slow} v(xota1.ctail)={0.29-0.07*slow} v(xota1.cmc)={0.62-0.16*slow} v(xota1.cmd)={0.59-0.15*slow}
+.nodeset v(xota1.o1p)={0.76-0.19*slow} v(xota1.o1n)={0.76-0.19*slow} v(xota1.zp)={0.76-0.19*slow} v(xota1.zn)={0.76-0.19*slow}
 
 .control
 set num_threads=1

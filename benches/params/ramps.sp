@@ -80,9 +80,9 @@ xquant vdd vss clk x2p x2n q qb rst comparator
 .nodeset v(ibias1)={0.36+0.05*slow} v(ibias2)={0.36+0.05*slow} v(vcm1)=0.60 v(vcm2)=0.60
 .nodeset v(s1p)=0.59 v(s1n)=0.59 v(x1p)=0.59 v(x1n)=0.59 v(l1p)=0.585 v(l1n)=0.585 v(lx1p)=0.585 v(lx1n)=0.585
 .nodeset v(s2p)=0.585 v(s2n)=0.585 v(x2p)=0.585 v(x2n)=0.585 v(q)=0 v(qb)={vdd} v(rst)={vdd} v(rstb)=0
-.nodeset v(xint1.xota.tail)={0.3-0.07*slow} v(xint1.xota.vc)={0.81-0.05*slow} v(xint1.xota.pb)={0.53-0.14*slow} v(xint1.xota.ap)={0.47-0.12*slow}
-.nodeset v(xint1.xota.an)={0.47-0.12*slow} v(xint1.xota.ctail)={0.3-0.07*slow} v(xint1.xota.cmc)={0.61-0.16*slow} v(xint1.xota.cmd)={0.59-0.15*slow}
-.nodeset v(xint1.xota.o1p)={0.71-0.19*slow} v(xint1.xota.o1n)={0.71-0.19*slow} v(xint1.xota.zp)={0.71-0.19*slow} v(xint1.xota.zn)={0.71-0.19*slow}
+.nodeset v(xint1.xota.tail)={0.31-0.07*slow} v(xint1.xota.vc)={0.81-0.01*slow} v(xint1.xota.vcs)={0.42-0.08*slow} v(xint1.xota.pb)={0.63-0.16*slow} v(xint1.xota.ap)={0.47-0.09*slow}
+.nodeset v(xint1.xota.an)={0.47-0.09*slow} v(xint1.xota.ctail)={0.29-0.07*slow} v(xint1.xota.cmc)={0.62-0.16*slow} v(xint1.xota.cmd)={0.59-0.15*slow}
+.nodeset v(xint1.xota.o1p)={0.76-0.19*slow} v(xint1.xota.o1n)={0.76-0.19*slow} v(xint1.xota.zp)={0.76-0.19*slow} v(xint1.xota.zn)={0.76-0.19*slow}
 .nodeset v(xload.xota.tail)={0.28-0.06*slow} v(xload.xota.vc)={0.81-0.04*slow} v(xload.xota.pb)={0.45-0.12*slow} v(xload.xota.ap)={0.46-0.11*slow}
 .nodeset v(xload.xota.an)={0.46-0.11*slow} v(xload.xota.ctail)={0.29-0.07*slow} v(xload.xota.cmc)={0.69-0.17*slow} v(xload.xota.cmd)={0.67-0.16*slow}
 .nodeset v(xload.xota.o1p)={0.71-0.19*slow} v(xload.xota.o1n)={0.71-0.19*slow} v(xload.xota.zp)={0.71-0.19*slow} v(xload.xota.zn)={0.71-0.19*slow}
