@@ -100,6 +100,8 @@ The corners are tt (1.2 V, 27 C, typical transistors and passives), slow_cold (s
 
 The source column says where each figure comes from: the schematic leaf cells with the kit's junction areas and estimated wire loads, the extracted netlists of the drawn OTA1 and DAC core wherever a bench instantiates them, or the model, whose parameters come from block simulations of the same run at the same corner. signoff labels the model rows "model or script". The noise row is an estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
 
+OTA1 keeps its gain over the input common-mode range at the low-supply hot crossings too. In its integrator loop at 1.08 V and 125 C (extracted OTA1, ota1_loop runs of commit 69e92f4 with tt and typical passives, ss with wcs passives and ff with typical or bcs passives, at 0.55, 0.60 and 0.65 V of input common mode) it reads at least 67.0 dB of DC gain and 58.1 degrees of phase margin. ``make crossings`` keeps these cases.
+
 The model (``model/sibstream.sv``, run in Verilator) advances both integrator states exactly between clock edges, with the resonator, each OTA's finite-gain leak and unity-gain delay, each edge's own Gaussian time error, each tap's measured charge for +1 and -1, the comparator's offset and hysteresis, and the input-referred noise from .noise. Its parameters at each corner come from block simulations in the same bench: each integrator with its OTA and the corner's trim code (ramp slope, DC gain, unity-gain delay), the switch cells and enable with the extracted DAC core (charge of every tap and polarity), the comparator with its load, and .noise through both integrators. A negative hysteresis means that the comparator favours a change of its decision. The SNDR rows average the powers of 8 seeds of 65,536 cycles at each amplitude from -12 to -1 dBFS, in 0.5 dB steps from -7 to -3 dBFS.
 
 .. list-table::
