@@ -86,10 +86,14 @@ Operating conditions
      - 20 ps rms for the SNDR row; 30 ps rms is a stretch figure
    * - references
      - vrefp 1.0 V and vrefn 0.2 V, each through at most 10 ohm with 100 pF of decoupling, ramped together with vdd so that no switch junction is forward-biased at power-up
+   * - power-up
+     - supply, references and input ramped together over 1 us with the clock running, and rst_n held low until 0.5 us after the ramp, as in the start-up run
    * - bias
      - 10 uA into ibias
    * - input
      - source impedance up to 50 ohm a side; the input resistors are part of the first integrator
+
+The integrators' common modes settle while the reset is held. With a faster ramp or a shorter reset they can still sit near a rail when the reset is released, so the first release can set ovl and restart the loop through an overload reset.
 
 Results
 -------
@@ -233,7 +237,7 @@ Reset and overload
 
 While int_rst is asserted the integrator capacitors are shorted, every DAC pair is shorted and the tap flip-flops empty, so the loop starts from zero state. After release the taps hold bit 0, which the DAC drives as -1 feedback until real decisions shift in. sibstream_ctrl asserts int_rst as soon as rst_n falls and releases it 8 clock cycles after the two-flop synchronised rise, and the top's reset latch passes the release to the loop on the falling clock edge after. It counts equal consecutive bits after release. A run of more than 22 equal bits sets ovl, which stays high until rst_n falls, and asserts int_rst for 16 cycles, which covers the common-mode excursion of about 400 ns of an integrator reset from deep saturation. The loop then restarts as after a reset.
 
-The limit of 22 lies above the longest run that the model makes after a release and in steady state at plus and minus 0.8 FS over trimmed RC from 0.936 to 1.064 (at most 21, at +0.8 FS and RC 0.936, 20 ps of jitter, three seeds, ideal loop parameters), and four bits above the longest run of the transistor dc transfer runs (18). The model's DC sweep from -1 to 1 FS in 0.01 FS steps with the corner parameters of the rehearsal of commit be550ff (make model-records, 4096 cycles a point at 20 ps) reaches a run over the limit from 0.84 to 0.85 FS and from -0.89 to -0.91 FS, and its bitstream mean rises monotonically up to there at every corner, within 1.0% FS of the input from -0.8 to 0.8 FS. Some records at 0.9 FS and at a -1 dBFS sine do not trip.
+After a power-up as given under Operating conditions, with the integrators settled in reset, the limit of 22 lies above the longest run that the model makes after a release and in steady state at plus and minus 0.8 FS over trimmed RC from 0.936 to 1.064 (at most 21, at +0.8 FS and RC 0.936, 20 ps of jitter, three seeds, ideal loop parameters), and four bits above the longest run of the transistor dc transfer runs (18). The model's DC sweep from -1 to 1 FS in 0.01 FS steps with the corner parameters of the rehearsal of commit be550ff (make model-records, 4096 cycles a point at 20 ps) reaches a run over the limit from 0.84 to 0.85 FS and from -0.89 to -0.91 FS, and its bitstream mean rises monotonically up to there at every corner, within 1.0% FS of the input from -0.8 to 0.8 FS. Some records at 0.9 FS and at a -1 dBFS sine do not trip.
 
 In the recovery runs (make recovery on commit 1ad7136: 1.0 FS until ovl, then 0.5 FS, schematic leaves with the extracted OTA1 and DAC core, the logic through d_cosim and the reset latch at transistor level), ovl asserted at cycle 33 after rst_n rose at every corner, the overload reset lasted 16.5 cycles from the logic's edge to the latch's release, and the loop recovered with no further overload. At the release after the overload both common modes were within 1.2 mV of their values in reset. The first integrator's common mode swings by 15 to 23 mV and stays within 1 mV of its final reset value after 3 cycles. The second integrator's swings by 188 mV (slow_cold), 224 mV (tt) and 266 mV (fast_hot) and stays within 1 mV after 6, 8 and 10 of the 16 cycles. The 256-cycle bitstream mean after recovery reads the 0.5 FS input within 0.78% FS, one step of such a mean.
 
